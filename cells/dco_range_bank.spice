@@ -1,0 +1,23 @@
+.subckt dco_range_bank tp tn band vdd vss
+* local driver: gate high and plates low in the low band
+xd1p gate band vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xd1n gate band vss vss sg13_lv_nmos w=2u l=0.13u
+xd2p bias gate vdd vdd sg13_lv_pmos w=1u l=0.13u
+xd2n bias gate vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* 290 fF a node, 130 fF differential with the switch on
+xcp tp xp cap_cmim w=14u l=14u
+xcn tn xn cap_cmim w=14u l=14u
+
+* differential switch, 7 ohm for a branch q above 20
+xms xp gate xn vss sg13_lv_nmos w=100u l=0.13u ng=50
+
+* plate bias: vss when on, vdd when off to keep the junctions reversed
+xrp xp bias vss rppd w=0.5u l=40u
+xrn xn bias vss rppd w=0.5u l=40u
+
+* estimated wire loads
+cwp xp vss 3f
+cwn xn vss 3f
+cwg gate vss 2f
+.ends dco_range_bank

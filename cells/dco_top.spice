@@ -1,0 +1,15 @@
+.include cells/dco_core.spice
+
+.subckt dco_top en band therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7
++ therm8 therm9 therm10 therm11 therm12 therm13 therm14 divp divn vdd vss
+xcore tp tn en band therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7
++ therm8 therm9 therm10 therm11 therm12 therm13 therm14 vdd vss dco_core
+xind tp tn dco_inductor
+xbias vbn en vdd vss dco_bias
+xbuf tp tn bufp bufn vbn vdd vss dco_buffer
+xdiv bufp bufn divp divn vbn vdd vss dco_div2
+
+* estimated wiring from the core to the inductor and the buffer
+cwbp bufp vss 5f
+cwbn bufn vss 5f
+.ends dco_top
