@@ -1,9 +1,10 @@
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
-BENCHES = tuning states pushing startup system noise digitizer varactor
+BENCHES = system tuning pushing startup states noise digitizer varactor
 TYPICAL = tt_1v20_27c
+CORNERS = tt_1v20_27c ss_1v08_85c ss_1v08_m40c ff_1v32_m40c
 
-.PHONY: all rtl lint banks typical test test-measure signoff clean
+.PHONY: all rtl lint banks typical corners test test-measure signoff clean
 
 all: typical
 
@@ -23,6 +24,15 @@ banks:
 typical: rtl banks
 	signoff sim signoff/dco.toml $(BENCHES) --corner $(TYPICAL) --samples 0 -j $(JOBS) --out build/typical
 	@cat build/typical/spec/table.md
+
+# each bench at each corner on its own, one core a run, with its CPU time (build/corners/*.time)
+corners: rtl banks
+	mkdir -p build/corners
+	for bench in $(BENCHES); do for corner in $(CORNERS); do echo $$bench $$corner; done; done | \
+	xargs -P $(JOBS) -n 2 sh -c '/usr/bin/time -f "%e s wall %U s user" -o build/corners/$$0-$$1.time \
+	    signoff sim signoff/dco.toml $$0 --corner $$1 --samples 0 -j 1 --out build/corners/$$0-$$1 \
+	    > build/corners/$$0-$$1.log 2>&1 || echo "$$0 at $$1 did not run: build/corners/$$0-$$1.log"'
+	@cat build/corners/*.log | grep -E '^row ' | sort
 
 test-measure:
 	$(PYTHON) -m pytest -q tests

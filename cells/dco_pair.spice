@@ -7,9 +7,9 @@ xmn2 tn tp vss vss sg13_lv_nmos w=48u l=0.13u ng=24
 xmp1 tp tn s1 vdd sg13_lv_pmos w=160u l=0.13u ng=80
 xmp2 tn tp s2 vdd sg13_lv_pmos w=160u l=0.13u ng=80
 
-* switched tops, about 60 ohm in triode, the smallest the lag allows
-xmt1 s1 g1 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=16
-xmt2 s2 g2 vdd vdd sg13_lv_pmos w=32u l=0.13u ng=16
+* switched tops, about 40 ohm in triode: 32u left the swing at 0.55 V, 48u gives 0.66 V (doc/notes)
+xmt1 s1 g1 vdd vdd sg13_lv_pmos w=48u l=0.13u ng=24
+xmt2 s2 g2 vdd vdd sg13_lv_pmos w=48u l=0.13u ng=24
 
 * bridges, about 200 ohm at ss and 1.08 V
 xmb1 s1 en_b vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12
