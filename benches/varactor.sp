@@ -42,20 +42,20 @@ foreach supply 1.14 1.20 1.26
   let unit0 = c0 - c1
   let unit_mean = (c0 - c15) / 15
   if $supply = 1.14
-    set tag = 1p14
+    set tag = vdd114
   end
   if $supply = 1.20
-    set tag = 1p20
+    set tag = vdd120
   end
   if $supply = 1.26
-    set tag = 1p26
+    set tag = vdd126
   end
-  echo "c_bank_on_ff_v$tag = $&c0"
-  echo "c_bank_off_ff_v$tag = $&c15"
-  echo "c_unit0_ff_v$tag = $&unit0"
-  echo "c_unit_mean_ff_v$tag = $&unit_mean"
-  echo "q_bank_on_v$tag = $&q_on"
-  echo "q_bank_off_v$tag = $&q_off"
+  echo "c_bank_on_ff_$tag = $&c0"
+  echo "c_bank_off_ff_$tag = $&c15"
+  echo "c_unit0_ff_$tag = $&unit0"
+  echo "c_unit_mean_ff_$tag = $&unit_mean"
+  echo "q_bank_on_$tag = $&q_on"
+  echo "q_bank_off_$tag = $&q_off"
   destroy all
 end
 .endc

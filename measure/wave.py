@@ -2,6 +2,9 @@ import numpy as np
 
 MIN_CYCLES = 8
 
+# a dead tank still rings at microvolts from the kick, so a window below this peak is not oscillating
+MIN_AMPLITUDE = 0.05
+
 
 class MeasureError(Exception):
     pass
@@ -142,8 +145,13 @@ def cycle_edges(time, signal, start, stop, what, min_cycles=MIN_CYCLES):
     return edges
 
 
-def frequency(time, signal, start, stop, what="frequency", min_cycles=MIN_CYCLES):
+def frequency(time, signal, start, stop, what="frequency", min_cycles=MIN_CYCLES, min_amplitude=MIN_AMPLITUDE):
     edges = cycle_edges(time, signal, start, stop, what, min_cycles)
+    inside = signal[(time >= start) & (time <= stop)]
+    amplitude = (inside.max() - inside.min()) / 2
+    if amplitude < min_amplitude:
+        raise MeasureError(f"{what}: peak {amplitude:.3g} V from {start * 1e9:g} to {stop * 1e9:g} ns, "
+                           f"below {min_amplitude:g} V, so nothing oscillates")
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 

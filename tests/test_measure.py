@@ -105,6 +105,13 @@ def test_too_few_cycles_fails():
         frequency(time, signal, 0.5e-9, 4.5e-9)
 
 
+def test_microvolt_ring_fails():
+    time = cases.time_grid(6e-9)
+    signal = 20e-6 * np.sin(2 * np.pi * 9.3e9 * time)
+    with pytest.raises(MeasureError, match="nothing oscillates"):
+        frequency(time, signal, 1e-9, 5e-9)
+
+
 def test_envelope_between_samples():
     # 20 samples a cycle leave the sampled peaks up to 1.2% low
     time = cases.time_grid(3e-9, 5e-12)
