@@ -36,8 +36,8 @@ Every figure is from the schematic, run by `make corners` (one bench at one corn
 | range_overlap | at least 1 step | 3.55 | no start | no start | 4.81 | pending |
 | fine_monotonic | at least 0 MHz | 44.3 | no start | no start | 42.2 | pending |
 | fine_step | at most 90 MHz | 65.4 | no start | no start | 66.7 | pending |
-| fine_monotonic_mismatch | at least 0 MHz, 10 samples | MISMATCH_MONO | | | | MISMATCH_MONO_STATUS |
-| fine_step_mismatch | at most 90 MHz, 10 samples | MISMATCH_STEP | | | | MISMATCH_STEP_STATUS |
+| fine_monotonic_mismatch | at least 0 MHz, 10 samples | 43.66 (worst of 10) | | | | met |
+| fine_step_mismatch | at most 90 MHz, 10 samples | 65.93 (worst of 10) | | | | met |
 | digitizer_lag | at most 20 ps | 36.5 | no start | no start | 21.2 | pending |
 | pushing | at most 250 MHz/V | 680 | no start | no start | 1083 | pending |
 | startup | at most 20 ns | 6.91 | no start | no start | 2.10 | pending |
@@ -102,7 +102,7 @@ The project needs these tools, which come with the machine and are not installed
 
 ## CPU time
 
-The table gives the CPU seconds of each bench at each corner from `make corners` (one thread a run), divided by its simulated time. The slow corners ran without oscillation and are faster than a working core would be.
+The table gives the CPU seconds of each bench at each corner from `make corners` (one thread a run), divided by its simulated time (cml and ctrl were timed at ss_1v08_m40c only). The slow corners ran without oscillation and are faster than a working core would be.
 
 | Bench | Simulated ns | tt s | ss 85 C s | ss -40 C s | ff s | s a simulated ns |
 |---|---|---|---|---|---|---|
@@ -114,5 +114,7 @@ The table gives the CPU seconds of each bench at each corner from `make corners`
 | system | 120 | 442 | 593 | 446 | 593 | 4.3 |
 | digitizer | 6 | 2 | 2 | 2 | 2 | 0.3 |
 | varactor | 54 | 173 | 177 | 165 | 169 | 3.2 |
+| cml | 11.8 | | | 7 | | 0.6 |
+| ctrl | 120 | | | 8 | | 0.07 |
 
 The four corners take about 6,200 CPU seconds and the ten mismatch samples of tuning about 2,550 more, so a whole `signoff run` needs about 8,800 CPU seconds: about 18 minutes on this machine's 8 cores, and about 73 minutes projected to 2 cores, which is above CI's 30-minute aim. CI_TIME_LINE
