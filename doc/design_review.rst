@@ -31,7 +31,7 @@ The architecture was reviewed before any circuit existed, and nine findings (R1 
      - The pushing budget was worked at 10 GHz and 1 pF, which is loose at the top of the high band.
      - medium
      - At most 0.5% of the tank capacitance (4.4 fF differential at 0.88 pF) over 1.14 to 1.26 V, half of it to the bank.
-     - Varactor bench as for R3. The bank uses 2.2 fF differential at tt with every unit on (2.6 fF at ss_1v08_85c) and 0.5 fF with every unit off, which is the state at the top of the high band. Row pushing is missed at 680 MHz/V (tt) and 1083 MHz/V (ff), so most of the pushing comes from the pair and digitizers. Pending.
+     - Varactor bench as for R3. The bank uses 2.2 fF differential at tt with every unit on (2.6 fF at ss_1v08_85c) and 0.5 fF with every unit off, which is the state at the top of the high band. Row pushing is missed at 1083 MHz/V (ff) and at 680 MHz/V from 1.20 to 1.26 V at tt, where the 1.14 V run has not started by its first window, so most of the pushing comes from the pair and digitizers. Pending.
    * - R5
      - The 12 ps digitizer budget is below the delay of the kit's own inverter.
      - high
@@ -51,7 +51,7 @@ The architecture was reviewed before any circuit existed, and nine findings (R1 
      - The CPU estimate was low, and the model bench could not compare every code.
      - high
      - Benches shortened, and the CPU per simulated ns measured on the first circuit.
-     - CPU table in the README: 2.4 to 4.3 s a simulated ns, about 2.5 CPU hours for a whole CI run, 18 minutes on 8 cores and 73 minutes projected to 2 cores. The model bench is not built yet.
+     - CPU table in the README: 2.4 to 4.3 s a simulated ns, about 8,800 CPU seconds for a whole CI run. CI on a clean clone on 2026-12-24 took 26 minutes on 8 cores, and its simulations' 8,023 s project to about 67 minutes on 2 cores, above the 30-minute aim. The model bench is not built yet.
    * - R9
      - A registered enable would add up to 10 ns to start-up.
      - medium

@@ -27,7 +27,7 @@ The circuits are first-cut transistors on sg13_lv devices, cap_cmim and rppd. Th
 
 ## Results
 
-Every figure is from the schematic, run by `make corners` (one bench at one corner with `signoff sim`, folders `build/corners/BENCH-CORNER`) on 2026-12-24, except the mismatch rows, which come from `signoff sim signoff/dco.toml tuning --samples 10` at typical on the same day. CI's `signoff run` repeats all of them on every landing. "no start" means that the core did not oscillate, so the bench had nothing to measure.
+Every figure is from the schematic, run by `make corners` (one bench at one corner with `signoff sim`, folders `build/corners/BENCH-CORNER`) on 2026-12-24, except the mismatch rows, which come from `signoff sim signoff/dco.toml tuning --samples 10` at typical on the same day. CI's `signoff run` repeats all of them on every landing. "no start" means that the core did not oscillate, so the bench had nothing to measure. At tt the pushing bench's 1.14 V run is still starting when its first window opens, so CI's `signoff run` of 2026-12-24 gave no pushing figure at tt; the 680 MHz/V in the table is the slope from 1.20 to 1.26 V alone, measured by `python3 -m measure pushing --supplies 1.20,1.26` on that run's folder.
 
 | Row | Limit | tt_1v20_27c | ss_1v08_85c | ss_1v08_m40c | ff_1v32_m40c | Status |
 |---|---|---|---|---|---|---|
@@ -39,7 +39,7 @@ Every figure is from the schematic, run by `make corners` (one bench at one corn
 | fine_monotonic_mismatch | at least 0 MHz, 10 samples | 43.66 (worst of 10) | | | | met |
 | fine_step_mismatch | at most 90 MHz, 10 samples | 65.93 (worst of 10) | | | | met |
 | digitizer_lag | at most 20 ps | 36.5 | no start | no start | 21.2 | pending |
-| pushing | at most 250 MHz/V | 680 | no start | no start | 1083 | pending |
+| pushing | at most 250 MHz/V | no start at 1.14 V (680 from 1.20 to 1.26 V) | no start | no start | 1083 | pending |
 | startup | at most 20 ns | 6.91 | no start | no start | 2.10 | pending |
 | amplitude | at least 0.6 V | 0.661 | no start | no start | 1.015 | pending |
 | power | at most 24 mW, tt only | 14.90 | | | | met |
@@ -117,4 +117,4 @@ The table gives the CPU seconds of each bench at each corner from `make corners`
 | cml | 11.8 | | | 7 | | 0.6 |
 | ctrl | 120 | | | 8 | | 0.07 |
 
-The four corners take about 6,200 CPU seconds and the ten mismatch samples of tuning about 2,550 more, so a whole `signoff run` needs about 8,800 CPU seconds: about 18 minutes on this machine's 8 cores, and about 73 minutes projected to 2 cores, which is above CI's 30-minute aim. CI_TIME_LINE
+The four corners take about 6,200 CPU seconds and the ten mismatch samples of tuning about 2,550 more, so a whole `signoff run` needs about 8,800 CPU seconds. CI's run on a clean clone of 2026-12-24 (`bash .ci/run` with an empty HOME, `signoff run -j 8`) took 1,550 s, about 26 minutes, on this machine's 8 cores; its 31 simulations took 8,023 s in all, read from the times of their run folders, and the four system runs (811 to 985 s each) set the end. Projected to 2 cores that is about 4,000 s, 67 minutes, which is above CI's 30-minute aim.
