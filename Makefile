@@ -37,8 +37,12 @@ corners: rtl banks
 test-measure:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/, whole; the limits files are only included
+CONFIGS = $(filter-out %.limits.toml signoff/scratch_%,$(wildcard signoff/*.toml))
+
 signoff: rtl banks
-	signoff run signoff/dco.toml -j $(JOBS)
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
 
 test: test-measure rtl lint banks signoff
 	@echo "signoff/pending:"

@@ -2,7 +2,7 @@ dco noise: leeson estimate from the loaded tank in ac and the core's .noise
 .include cells/dco_top.spice
 .include benches/ip_load.inc
 
-xdut en band t8 t8 t8 t8 t8 t8 t8 t8 t0 t0 t0 t0 t0 t0 t0 divp divn vdd 0 dco_top
+xdut en band t8 t8 t8 t8 t8 t8 t8 t8 t0 t0 t0 t0 t0 t0 t0 0 divp divn vdd 0 dco_top
 
 * code 8, low band
 vband band 0 0

@@ -2,7 +2,7 @@ dco pushing: the four extreme states at 1.14, 1.20 and 1.26 V
 .include cells/dco_top.spice
 .include benches/ip_load.inc
 
-xdut en band t0 t0 t0 t0 t0 t0 t0 t0 t0 t0 t0 t0 t0 t0 t0 divp divn vdd 0 dco_top
+xdut en band t0 t0 t0 t0 t0 t0 t0 t0 t0 t0 t0 t0 t0 t0 t0 0 divp divn vdd 0 dco_top
 
 * enable at 1 ns, states (0,0) (0,15) (1,0) (1,15) from 21 ns, 3 ns each
 ven ens 0 pwl(0 0 1n 0 1.05n {vdd})

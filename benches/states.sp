@@ -2,7 +2,7 @@ dco states: band and code at 0 and 15, 5 ns each
 .include cells/dco_top.spice
 .include benches/ip_load.inc
 
-xdut en band t0 t0 t0 t0 t0 t0 t0 t0 t0 t0 t0 t0 t0 t0 t0 divp divn vdd 0 dco_top
+xdut en band t0 t0 t0 t0 t0 t0 t0 t0 t0 t0 t0 t0 t0 t0 t0 0 divp divn vdd 0 dco_top
 
 * enable at 1 ns, states (0,0) (0,15) (1,0) (1,15) from 21 ns
 ven ens 0 pwl(0 0 1n 0 1.05n {vdd})

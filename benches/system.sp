@@ -4,7 +4,7 @@ dco system: the whole ip under dco_ctrl, band 0 then band 1
 .include $ROOT/benches/ctrl_harness.inc
 
 xdut en band_q therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7
-+ therm8 therm9 therm10 therm11 therm12 therm13 therm14 divp divn vdd 0 dco_top
++ therm8 therm9 therm10 therm11 therm12 therm13 therm14 0 divp divn vdd 0 dco_top
 
 xctrl clk rst_n en band fine0 fine1 fine2 fine3 band_q
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7

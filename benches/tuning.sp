@@ -2,7 +2,7 @@ dco tuning: 32 states stepped through the bank drivers
 .include cells/dco_top.spice
 .include benches/ip_load.inc
 
-xdut en band t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 divp divn vdd 0 dco_top
+xdut en band t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 0 divp divn vdd 0 dco_top
 
 * enable at 1 ns, first state at 21 ns
 ven ens 0 pwl(0 0 1n 0 1.05n {vdd})

@@ -1,9 +1,9 @@
 .include cells/dco_core.spice
 
 .subckt dco_top en band therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7
-+ therm8 therm9 therm10 therm11 therm12 therm13 therm14 divp divn vdd vss
++ therm8 therm9 therm10 therm11 therm12 therm13 therm14 amp_low divp divn vdd vss
 xcore tp tn en band therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7
-+ therm8 therm9 therm10 therm11 therm12 therm13 therm14 vdd vss dco_core
++ therm8 therm9 therm10 therm11 therm12 therm13 therm14 amp_low vdd vss dco_core
 xind tp tn dco_inductor
 xbias vbn en vdd vss dco_bias
 xbuf tp tn bufp bufn vbn vdd vss dco_buffer
