@@ -1,5 +1,5 @@
 dco digitizer: one inverter from a 10 GHz tank-like sine into its top gate
-xdut in out vdd 0 dco_digitizer
+xdut in out vdd 0 vdd 0 dco_digitizer
 vdd vdd 0 {vdd}
 
 * tank node: the core's quiescent common mode (0.51 vdd at every corner), 0.4 V peak, through the tank's own impedance

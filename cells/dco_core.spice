@@ -1,8 +1,8 @@
 .subckt dco_core tp tn en band therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7
 + therm8 therm9 therm10 therm11 therm12 therm13 therm14 amp_low vdd vss
 xpair tp tn g1 g2 en_b vdd vss dco_pair
-xdig1 tp g1 vdd vss dco_digitizer
-xdig2 tn g2 vdd vss dco_digitizer
+xdig1 tp g1 en vss vdd vss dco_digitizer
+xdig2 tn g2 en vss vdd vss dco_digitizer
 xstart en tn en_b vdd vss dco_startup
 xfine tp tn therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7
 + therm8 therm9 therm10 therm11 therm12 therm13 therm14 vdd vss dco_fine_bank
