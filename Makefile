@@ -48,5 +48,18 @@ test: test-measure rtl lint banks signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
+# design runs outside CI, with generated configurations in build/
+.PHONY: pushing-split crossings
+SPLIT_CORNERS = tt_1v20_27c,ff_1v32_m40c
+CROSSING_BENCHES = digitizer,varactor,cml,ctrl,startup,amplitude_loop
+
+# pushing with one supply group stepped at a time
+pushing-split: banks
+	$(PYTHON) benches/split_supplies.py --corners $(SPLIT_CORNERS) --jobs $(JOBS)
+
+# each block's shortest bench at the corner crossings
+crossings: rtl banks
+	$(PYTHON) benches/crossings.py --benches $(CROSSING_BENCHES) --jobs $(JOBS)
+
 clean:
 	rm -rf build

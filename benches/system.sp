@@ -33,7 +33,7 @@ ren en_source en 100
 vband band_source 0 pwl(0 0 55n 0 55.05n {vdd})
 rband band_source band 200
 
-.tran 1p 120n
+.tran 1p 100n
 .control
 save v(xdut.tp) v(xdut.tn) v(divp) v(divn) v(band_q)
 run

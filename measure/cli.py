@@ -6,8 +6,8 @@ import numpy as np
 
 from . import noise
 from .tuning import check_divider, fine_steps, overlap_steps, pushing
-from .wave import (MIN_CYCLES, MeasureError, average, crossings, cycle_edges, edge_lags, envelope, frequency,
-                   read_wrdata, startup)
+from .wave import (MIN_CYCLES, MeasureError, amplitude_steps, average, crossings, cycle_edges, edge_lags, envelope,
+                   frequency, read_wrdata, startup)
 
 BAND_CODES = [(band, code) for band in (0, 1) for code in range(16)]
 EDGE_TOLERANCE = 1e-9
@@ -236,6 +236,38 @@ def run_digitizer(arguments):
     ]
 
 
+def run_amplitude_loop(arguments):
+    wave = load(arguments, "amplitude_loop.dat")
+    time = wave.time
+    tank = wave.differential("tp", "tn")
+    control = wave["amp_low"]
+
+    # amp_low must rise once and fall once
+    low, high = control.min(), control.max()
+    if high - low < arguments.min_swing:
+        raise MeasureError(f"{wave.path}: amp_low spans {(high - low) * 1e3:.3g} mV, so it never steps")
+    level = (low + high) / 2
+    rises = crossings(time, control, level, "rise")
+    falls = crossings(time, control, level, "fall")
+    if len(rises) != 1 or len(falls) != 1 or falls[0] < rises[0]:
+        raise MeasureError(f"{wave.path}: amp_low rises {len(rises)} and falls {len(falls)} times, "
+                           f"once each in that order needed")
+
+    down, up = amplitude_steps(time, tank, [rises[0], falls[0]], time[-1], "amplitude_loop", arguments.lead,
+                               arguments.flat_span, arguments.band, arguments.min_step, arguments.min_cycles)
+    return [
+        ("overshoot_pct", max(down["overshoot_pct"], up["overshoot_pct"])),
+        ("overshoot_down_pct", down["overshoot_pct"]),
+        ("overshoot_up_pct", up["overshoot_pct"]),
+        ("amp_start_v", down["initial"]),
+        ("amp_low_v", down["final"]),
+        ("amp_end_v", up["final"]),
+        ("step_down_pct", down["step_pct"]),
+        ("step_up_pct", up["step_pct"]),
+        ("settle_down_ns", down["settling"] * 1e9),
+        ("settle_up_ns", up["settling"] * 1e9),
+    ]
+
 
 def run_noise(arguments):
     folder = arguments.dir or os.environ.get("SIGNOFF_DIR")
@@ -305,9 +337,9 @@ def build_parser():
     sub.add_argument("--kick-cycles", type=int, default=3, help="cycles after enable that hold the kick's ring")
 
     sub = command("system", run_system, "tank and divider frequency in both ranges from system.dat")
-    sub.add_argument("--win0", type=float, nargs=2, default=[40e-9, 60e-9], metavar=("BEGIN", "END"),
+    sub.add_argument("--win0", type=float, nargs=2, default=[42e-9, 60e-9], metavar=("BEGIN", "END"),
                      help="band 0 window (s)")
-    sub.add_argument("--win1", type=float, nargs=2, default=[100e-9, 120e-9], metavar=("BEGIN", "END"),
+    sub.add_argument("--win1", type=float, nargs=2, default=[72e-9, 100e-9], metavar=("BEGIN", "END"),
                      help="band 1 window (s)")
 
     sub = command("digitizer", run_digitizer, "lag of one inverter behind its sine input from digitizer.dat")
@@ -315,6 +347,17 @@ def build_parser():
     sub.add_argument("--stop", type=float, help="window ends (s, default end of record)")
     sub.add_argument("--cm", type=float, help="input common mode (V, default its mean over whole cycles)")
     sub.add_argument("--vdd", type=float, help="supply voltage (default v(vdd) column, else $SIGNOFF_VDD)")
+
+    sub = command("amplitude_loop", run_amplitude_loop, "envelope overshoot and settling after amp_low steps the "
+                  "set point down and back, from amplitude_loop.dat")
+    sub.add_argument("--lead", type=float, default=5e-9,
+                     help="envelope is taken from this long before the first step (s)")
+    sub.add_argument("--flat-span", type=float, default=2e-9,
+                     help="span before each step or the end that must be settled (s)")
+    sub.add_argument("--band", type=float, default=0.02, help="settling band, a fraction of the step")
+    sub.add_argument("--min-step", type=float, default=0.03,
+                     help="smallest move of the envelope that counts as a step, a fraction of its level")
+    sub.add_argument("--min-swing", type=float, default=0.3, help="smallest swing of amp_low that counts as a step (V)")
 
     sub = command("noise", run_noise, "Leeson estimate at 1 MHz from noise_ac.dat, noise_spectrum.dat, "
                   "noise_rppd.dat and noise_tran.dat")

@@ -227,8 +227,9 @@ def startup(time, signal, enabled_at, stop, what="start-up", kick_cycles=3, flat
     return crossing - enabled_at, final, ring
 
 
-def edge_lags(edges, intended, start, stop, what="lag", min_cycles=MIN_CYCLES):
-    # an edge is paired with the nearest intended crossing, so an early edge gives a negative lag
+def edge_lags(edges, intended, start, stop, what="lag", min_cycles=MIN_CYCLES, early_fraction=0.25):
+    # an edge counts from the last intended crossing before it, unless it comes within early_fraction of the
+    # local period before the next one, so a late or inverted edge can never read as early
     edges = _inside(edges, start, stop)
     after = np.searchsorted(intended, edges)
     interior = (after > 0) & (after < len(intended))
@@ -236,6 +237,78 @@ def edge_lags(edges, intended, start, stop, what="lag", min_cycles=MIN_CYCLES):
     if len(edges) < min_cycles:
         raise MeasureError(f"{what}: {len(edges)} edges from {start * 1e9:g} to {stop * 1e9:g} ns, "
                            f"at least {min_cycles} needed")
+    period = intended[after] - intended[after - 1]
     late = edges - intended[after - 1]
     early = edges - intended[after]
-    return np.where(late <= -early, late, early)
+    return np.where(early >= -early_fraction * period, early, late)
+
+
+def amplitude_steps(time, signal, steps, stop, what="amplitude step", lead=5e-9, flat_span=2e-9, band=0.02,
+                    min_step=0.03, min_cycles=MIN_CYCLES, min_amplitude=MIN_AMPLITUDE):
+    steps = sorted(steps)
+    if not steps:
+        raise MeasureError(f"{what}: no step time given")
+    bounds = [steps[0] - lead] + steps + [stop]
+    if any(later - earlier < flat_span for earlier, later in zip(bounds, bounds[1:])):
+        raise MeasureError(f"{what}: a span between steps is shorter than the {flat_span * 1e9:g} ns settled span")
+    middles, amplitudes = envelope(time, signal, bounds[0], stop, what)
+
+    # settled level at the end of each span
+    levels = []
+    for begin, end in zip(bounds, bounds[1:]):
+        tail = amplitudes[(middles >= end - flat_span) & (middles <= end)]
+        if len(tail) < min_cycles:
+            raise MeasureError(f"{what}: {len(tail)} cycles in the {flat_span * 1e9:g} ns before "
+                               f"{end * 1e9:g} ns, at least {min_cycles} needed")
+        levels.append(tail.mean())
+    if min(levels) < min_amplitude:
+        raise MeasureError(f"{what}: settled envelope {min(levels):.3g} V, below {min_amplitude:g} V, "
+                           f"so nothing oscillates")
+
+    for index, step in enumerate(steps):
+        change = (levels[index + 1] - levels[index]) / levels[index]
+        if abs(change) < min_step:
+            raise MeasureError(f"{what}: no step at {step * 1e9:g} ns, the envelope moves {change * 100:+.2f}% "
+                               f"({levels[index]:.4g} to {levels[index + 1]:.4g} V), at least "
+                               f"{min_step * 100:g}% needed")
+
+    # each settled span must be flat to the settling band of its step
+    for index, (begin, end) in enumerate(zip(bounds, bounds[1:])):
+        step = max(index, 1)
+        size = abs(levels[step] - levels[step - 1])
+        tail = amplitudes[(middles >= end - flat_span) & (middles <= end)]
+        if tail.max() - tail.min() > band * size:
+            where = "before the step at" if index == 0 else f"within {band * 100:g}% of the step at"
+            raise MeasureError(f"{what}: envelope not settled {where} {steps[step - 1] * 1e9:g} ns, it moves "
+                               f"{(tail.max() - tail.min()) * 1e3:.3g} mV in the {flat_span * 1e9:g} ns before "
+                               f"{end * 1e9:g} ns, more than {band * 100:g}% of the step")
+
+    results = []
+    for index, step in enumerate(steps):
+        initial, final = levels[index], levels[index + 1]
+        end = bounds[index + 2]
+        inside = (middles > step) & (middles <= end)
+        times, progress = middles[inside], (amplitudes[inside] - initial) / (final - initial)
+
+        # last exit from the band around the new level
+        error = np.abs(progress - 1)
+        outside = np.flatnonzero(error > band)
+        if not len(outside):
+            settled = times[0]
+        elif outside[-1] == len(times) - 1:
+            settled = end
+        else:
+            last = outside[-1]
+            fraction = (error[last] - band) / (error[last] - error[last + 1])
+            settled = times[last] + fraction * (times[last + 1] - times[last])
+        if settled > end - flat_span:
+            raise MeasureError(f"{what}: envelope not settled within {band * 100:g}% of the step at "
+                               f"{step * 1e9:g} ns by {(end - flat_span) * 1e9:g} ns")
+        results.append({
+            "initial": initial,
+            "final": final,
+            "step_pct": 100 * (final - initial) / initial,
+            "overshoot_pct": 100 * max(progress.max() - 1, 0.0),
+            "settling": settled - step,
+        })
+    return results

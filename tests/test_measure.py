@@ -11,8 +11,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "measure"
 sys.path.insert(0, str(ROOT))
 
-from measure import (MeasureError, edge_lags, envelope, fine_steps, frequency, overlap_steps,  # noqa: E402
-                     pushing, read_wrdata, startup)
+from measure import (MeasureError, amplitude_steps, edge_lags, envelope, fine_steps, frequency,  # noqa: E402
+                     overlap_steps, pushing, read_wrdata, startup)
 from measure.cli import main  # noqa: E402
 
 _spec = importlib.util.spec_from_file_location("measure_cases", CASES / "generate.py")
@@ -161,6 +161,28 @@ def test_truncated_tuning_fails(tmp_path, capsys):
     assert "waveform ends at 60 ns, before the window end 62.5 ns" in captured.err
 
 
+# band 0 holds a tenth of the smallest fine step (44 MHz at 9.3 GHz) between codes 0 and 1
+RESOLUTION_LOW = [9.3e9 + 4.4e6 * (code >= 1) + 44e6 * max(code - 1, 0) for code in range(16)]
+RESOLUTION_HIGH = [10.2e9 + 60e6 * code for code in range(16)]
+
+
+@pytest.mark.parametrize("seed", [1, 2, 3])
+def test_short_window_resolves_tenth_step(tmp_path, capsys, seed):
+    # 1.0 ns wait and 1.25 ns window a state, ngspice-like steps of 1 to 3 ps, and an amplitude that relaxes
+    # by 0.1 V with a 1 ns time constant after each code step under a 5 mV differential offset
+    frequencies = RESOLUTION_LOW + RESOLUTION_HIGH
+    columns = cases.tuning_case(frequencies, start=21e-9, hold=2.25e-9,
+                                grid=lambda stop: cases.random_grid(stop, seed=seed),
+                                amplitude=0.67, kick=0.1, settling=1e-9, offset=5e-3)
+    cases.write_wrdata(tmp_path / "tuning.dat", columns)
+    assert run("tuning", tmp_path, "--start", "21e-9", "--hold", "2.25e-9", "--settle", "1e-9") == 0
+    values = figures(capsys.readouterr().out)
+    for index, expected in enumerate(frequencies):
+        name = f"f_b{index // 16}_c{index % 16:02d}_ghz"
+        assert values[name] * 1e3 == pytest.approx(expected / 1e6, abs=0.44), name
+    assert values["step_min_mhz"] == pytest.approx(4.4, abs=0.44)
+
+
 def test_worst_step_in_either_order():
     codes = {0: 10.00e9, 1: 10.04e9, 2: 10.07e9, 3: 10.16e9, 4: 10.15e9, 5: 10.20e9}
     ascending = list(codes.items())
@@ -256,12 +278,78 @@ def test_digitizer_edges(tmp_path, capsys, rise_lag, fall_lag):
 
 
 def test_digitizer_swapped_edges(tmp_path, capsys):
-    # a follower in place of the inverter is half a period out, never a small lag
+    # a follower in place of the inverter switches half a period after each intended crossing, so it reads late
     cases.write_wrdata(tmp_path / "digitizer.dat", cases.digitizer_case(inverting=False))
     assert run("digitizer", tmp_path, "--vdd", "1.2") == 0
     values = figures(capsys.readouterr().out)
-    assert values["lag_rise_ps"] == pytest.approx(9 - 50, abs=0.01)
-    assert values["lag_fall_ps"] == pytest.approx(4 - 50, abs=0.01)
+    assert values["lag_rise_ps"] == pytest.approx(9 + 50, abs=0.01)
+    assert values["lag_fall_ps"] == pytest.approx(4 + 50, abs=0.01)
+
+
+PERIOD_10G7 = 1 / 10.7e9
+
+
+def test_lag_counts_from_last_crossing():
+    intended = np.arange(1, 40) * PERIOD_10G7
+    assert edge_lags(intended + 60e-12, intended, 0, 3.5e-9) == pytest.approx(60e-12)
+    assert edge_lags(intended + 10e-12, intended, 0, 3.5e-9) == pytest.approx(10e-12)
+    assert edge_lags(intended - 5e-12, intended, 0, 3.5e-9) == pytest.approx(-5e-12)
+    # early edges reach back a quarter of the local period, no further
+    assert edge_lags(intended - 23e-12, intended, 0, 3.5e-9) == pytest.approx(-23e-12)
+    assert edge_lags(intended - 24e-12, intended, 0, 3.5e-9) == pytest.approx(PERIOD_10G7 - 24e-12)
+
+
+def test_lag_follows_local_period():
+    # a quarter of 150 ps takes -30 ps as early, a quarter of 100 ps does not
+    intended = np.cumsum(np.resize([100e-12, 150e-12], 40))
+    lags = edge_lags(intended[1:] - 30e-12, intended, 0, intended[-1])
+    slow = np.diff(intended)[:len(lags)] > 120e-12
+    assert lags[slow] == pytest.approx(-30e-12)
+    assert lags[~slow] == pytest.approx(100e-12 - 30e-12)
+
+
+# one lag under half a period and one over it; 10 and 60 ps at 10.7 GHz would leave the output a negative low time
+@pytest.mark.parametrize("rise_lag, fall_lag", [(10e-12, 50e-12), (50e-12, 10e-12)])
+def test_digitizer_lag_past_half_period(tmp_path, capsys, rise_lag, fall_lag):
+    columns = cases.digitizer_case(frequency=10.7e9, rise_lag=rise_lag, fall_lag=fall_lag, step=1e-12, ramp=4e-12)
+    cases.write_wrdata(tmp_path / "digitizer.dat", columns)
+    assert run("digitizer", tmp_path, "--vdd", "1.2") == 0
+    values = figures(capsys.readouterr().out)
+    assert values["lag_rise_ps"] == pytest.approx(rise_lag * 1e12, abs=0.05)
+    assert values["lag_fall_ps"] == pytest.approx(fall_lag * 1e12, abs=0.05)
+    assert values["lag_max_ps"] == pytest.approx(50, abs=0.05)
+
+
+def test_digitizer_follower_reads_late(tmp_path, capsys):
+    columns = cases.digitizer_case(frequency=10.7e9, rise_lag=10e-12, fall_lag=10e-12, inverting=False)
+    cases.write_wrdata(tmp_path / "digitizer.dat", columns)
+    assert run("digitizer", tmp_path, "--vdd", "1.2") == 0
+    values = figures(capsys.readouterr().out)
+    assert values["lag_max_ps"] == pytest.approx(10 + PERIOD_10G7 / 2 * 1e12, abs=0.05)
+    assert values["lag_max_ps"] > 20
+
+
+def test_digitizer_small_early_edge(tmp_path, capsys):
+    cases.write_wrdata(tmp_path / "digitizer.dat", cases.digitizer_case(frequency=10.7e9, rise_lag=-5e-12))
+    assert run("digitizer", tmp_path, "--vdd", "1.2") == 0
+    values = figures(capsys.readouterr().out)
+    assert values["lag_rise_ps"] == pytest.approx(-5, abs=0.01)
+    assert values["lag_fall_ps"] == pytest.approx(4, abs=0.01)
+
+
+@pytest.mark.parametrize("slow", [(0, 2), (3, 1)])
+def test_states_slow_gate_edge(tmp_path, capsys, slow):
+    # one edge 50 ps late at 10.7 GHz, on g2 falling in the first state or g1 rising in the last
+    state, edge = slow
+    lags = [list(lag) for lag in STATE_LAGS]
+    lags[state][edge] = 50e-12
+    columns = cases.states_case([10.7e9, 10.2e9, 10.1e9, 10.7e9], [0.9, 0.8, 0.7, 0.75],
+                                [15e-3, 16e-3, 17e-3, 18e-3], lags)
+    cases.write_wrdata(tmp_path / "states.dat", columns)
+    assert run("states", tmp_path, "--vdd", "1.2") == 0
+    values = figures(capsys.readouterr().out)
+    assert values["lag_max_ps"] == pytest.approx(50, abs=0.05)
+    assert values[f"lag_{['b0_c00', 'b0_c15', 'b1_c00', 'b1_c15'][state]}_ps"] == pytest.approx(50, abs=0.05)
 
 
 # start-up
@@ -340,3 +428,102 @@ def test_divider_wrong_ratio_fails(tmp_path, capsys):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert "not half the tank's" in captured.err
+
+
+# amplitude loop
+
+NATURAL = 2 * np.pi * 250e6
+
+
+def second_order_overshoot(damping):
+    return 100 * np.exp(-np.pi * damping / np.sqrt(1 - damping ** 2))
+
+
+def test_amplitude_loop_first_order(tmp_path, capsys):
+    columns = cases.amplitude_loop_case(cases.first_order(1e-9), cases.first_order(1.5e-9))
+    cases.write_wrdata(tmp_path / "amplitude_loop.dat", columns)
+    assert run("amplitude_loop", tmp_path) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["overshoot_pct"] == pytest.approx(0, abs=0.1)
+    assert values["amp_start_v"] == pytest.approx(0.67, rel=1e-3)
+    assert values["amp_low_v"] == pytest.approx(0.603, rel=1e-3)
+    assert values["amp_end_v"] == pytest.approx(0.67, rel=1e-3)
+    assert values["step_down_pct"] == pytest.approx(-10, abs=0.1)
+    assert values["step_up_pct"] == pytest.approx(100 / 9, abs=0.1)
+    # 2% of the step is left after ln(50) time constants
+    assert values["settle_down_ns"] == pytest.approx(np.log(50) * 1.0, abs=0.1)
+    assert values["settle_up_ns"] == pytest.approx(np.log(50) * 1.5, abs=0.1)
+
+
+def test_amplitude_loop_second_order(tmp_path, capsys):
+    step = cases.second_order(0.5, NATURAL)
+    cases.write_wrdata(tmp_path / "amplitude_loop.dat", cases.amplitude_loop_case(step, step))
+    assert run("amplitude_loop", tmp_path) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["overshoot_pct"] == pytest.approx(second_order_overshoot(0.5), abs=0.3)
+    assert values["overshoot_down_pct"] == pytest.approx(second_order_overshoot(0.5), abs=0.3)
+    assert values["overshoot_up_pct"] == pytest.approx(second_order_overshoot(0.5), abs=0.3)
+
+
+@pytest.mark.parametrize("down, up", [(0.3, 0.6), (0.6, 0.3)])
+def test_amplitude_loop_worse_step(tmp_path, capsys, down, up):
+    columns = cases.amplitude_loop_case(cases.second_order(down, NATURAL), cases.second_order(up, NATURAL))
+    cases.write_wrdata(tmp_path / "amplitude_loop.dat", columns)
+    assert run("amplitude_loop", tmp_path) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["overshoot_down_pct"] == pytest.approx(second_order_overshoot(down), abs=0.3)
+    assert values["overshoot_up_pct"] == pytest.approx(second_order_overshoot(up), abs=0.3)
+    assert values["overshoot_pct"] == pytest.approx(second_order_overshoot(0.3), abs=0.3)
+
+
+def test_amplitude_loop_no_step_fails(tmp_path, capsys):
+    columns = cases.amplitude_loop_case(cases.first_order(1e-9), cases.first_order(1e-9), levels=(0.67, 0.66, 0.67))
+    cases.write_wrdata(tmp_path / "amplitude_loop.dat", columns)
+    assert run("amplitude_loop", tmp_path) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "no step at 22 ns" in captured.err
+
+
+@pytest.mark.parametrize("slow, at", [("down", 22), ("up", 36)])
+def test_amplitude_loop_unsettled_fails(tmp_path, capsys, slow, at):
+    # a 5 ns time constant leaves about 6% of the step after 14 ns
+    down, up = (cases.first_order(5e-9 if slow == name else 1e-9) for name in ("down", "up"))
+    cases.write_wrdata(tmp_path / "amplitude_loop.dat", cases.amplitude_loop_case(down, up))
+    assert run("amplitude_loop", tmp_path) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert f"not settled within 2% of the step at {at} ns" in captured.err
+
+    wave = read_wrdata(tmp_path / "amplitude_loop.dat")
+    with pytest.raises(MeasureError, match="not settled"):
+        amplitude_steps(wave.time, wave.differential("tp", "tn"), [22e-9, 36e-9], 50e-9)
+
+
+def test_amplitude_loop_unsettled_before_step_fails(tmp_path, capsys):
+    columns = cases.amplitude_loop_case(cases.first_order(1e-9), cases.first_order(1e-9))
+    elapsed = columns["time"] - 22e-9
+    drift = np.where(elapsed < 0, 1 + 0.01 * np.exp(elapsed / 1e-9), 1)
+    columns["v(tp)"] = 0.6 + (columns["v(tp)"] - 0.6) * drift
+    columns["v(tn)"] = 0.6 + (columns["v(tn)"] - 0.6) * drift
+    cases.write_wrdata(tmp_path / "amplitude_loop.dat", columns)
+    assert run("amplitude_loop", tmp_path) == 1
+    assert "not settled before the step at 22 ns" in capsys.readouterr().err
+
+
+def test_amplitude_loop_without_amp_low_step_fails(tmp_path, capsys):
+    columns = cases.amplitude_loop_case(cases.first_order(1e-9), cases.first_order(1e-9))
+    columns["v(amp_low)"] = np.zeros_like(columns["time"])
+    cases.write_wrdata(tmp_path / "amplitude_loop.dat", columns)
+    assert run("amplitude_loop", tmp_path) == 1
+    assert "never steps" in capsys.readouterr().err
+
+
+def test_amplitude_loop_missing_and_garbled_fail(tmp_path):
+    result = command("amplitude_loop", tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
+    assert "amplitude_loop.dat: no such file" in result.stderr
+    shutil.copy(CASES / "garbled.dat", tmp_path / "amplitude_loop.dat")
+    result = command("amplitude_loop", tmp_path)
+    assert result.returncode != 0 and result.stdout == ""
+    assert "amplitude_loop.dat:7: not a number" in result.stderr

@@ -34,6 +34,14 @@ def time_grid(stop, step=1.5e-12):
     return np.append(time, stop)
 
 
+def random_grid(stop, shortest=1e-12, longest=3e-12, seed=1):
+    # seeded uneven steps, coarser than the 1 ps at most that ngspice takes under .tran 1p
+    steps = np.random.default_rng(seed).uniform(shortest, longest, int(np.ceil(stop / shortest)) + 1)
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    time = time[time < stop]
+    return np.append(time, stop)
+
+
 def phase(time, starts, frequencies):
     # exact phase of a frequency that is constant between the given start times
     starts = np.asarray(starts, dtype=float)
@@ -96,12 +104,21 @@ def toggles(time, falls, rises, ramp=10e-12):
 
 # bench outputs
 
-def tuning_case(frequencies, start=20e-9, hold=2.5e-9, stop=None):
+def tuning_case(frequencies, start=20e-9, hold=2.5e-9, stop=None, grid=time_grid, amplitude=1.0, kick=0.0,
+                settling=0.3e-9, offset=0.0):
+    # after each code step the amplitude relaxes by kick with the time constant settling, and offset is a
+    # differential dc error that turns the moving amplitude into moving crossings
     stop = start + len(frequencies) * hold if stop is None else stop
     starts = [0.0] + [start + index * hold for index in range(len(frequencies))]
-    time = time_grid(stop)
+    time = grid(stop)
     angle = phase(time, starts, [frequencies[0]] + list(frequencies))
-    return {"time": time, **tank(angle, 1.0)}
+    segment = np.clip((time - start) // hold, -1, len(frequencies) - 1)
+    elapsed = np.where(segment < 0, time, time - start - segment * hold)
+    envelope = amplitude + kick * np.exp(-elapsed / settling)
+    columns = {"time": time, **tank(angle, envelope)}
+    columns["v(tp)"] = columns["v(tp)"] + offset / 2
+    columns["v(tn)"] = columns["v(tn)"] - offset / 2
+    return columns
 
 
 def states_case(frequencies, amplitudes, currents, lags, start=20e-9, hold=5e-9):
@@ -157,7 +174,7 @@ def logistic_startup(final, ring, growth, release):
     return release + growth * np.log(9 * (final / ring - 1))
 
 
-def system_case(tank0=9.8e9, tank1=10.3e9, switch_at=80e-9, ratio=0.5, stop=120e-9):
+def system_case(tank0=9.8e9, tank1=10.3e9, switch_at=61e-9, ratio=0.5, stop=100e-9):
     time = time_grid(stop, 2.5e-12)
     angle = phase(time, [0.0, switch_at], [tank0, tank1])
     columns = {"time": time, **tank(angle, 1.0)}
@@ -168,16 +185,43 @@ def system_case(tank0=9.8e9, tank1=10.3e9, switch_at=80e-9, ratio=0.5, stop=120e
 
 
 def digitizer_case(frequency=10e9, common=0.55, amplitude=0.5, rise_lag=9e-12, fall_lag=4e-12, stop=12e-9,
-                   inverting=True):
-    time = time_grid(stop)
+                   inverting=True, step=1.5e-12, ramp=10e-12):
+    time = time_grid(stop, step)
     source = common + amplitude * np.sin(phase(time, [0.0], [frequency]))
     rising = crossing_times([0.0], [frequency], stop, 0.0)
     falling = crossing_times([0.0], [frequency], stop, 0.5)
     if inverting:
-        output = toggles(time, rising + fall_lag, falling + rise_lag)
+        output = toggles(time, rising + fall_lag, falling + rise_lag, ramp)
     else:
-        output = toggles(time, falling + fall_lag, rising + rise_lag)
+        output = toggles(time, falling + fall_lag, rising + rise_lag, ramp)
     return {"time": time, "v(in)": source, "v(out)": output}
+
+
+def first_order(settling):
+    return lambda elapsed: 1 - np.exp(-elapsed / settling)
+
+
+def second_order(damping, natural):
+    # unit step response of a second-order system, damping below 1
+    damped = natural * np.sqrt(1 - damping ** 2)
+    return lambda elapsed: 1 - (np.exp(-damping * natural * elapsed) / np.sqrt(1 - damping ** 2)
+                                * np.sin(damped * elapsed + np.arccos(damping)))
+
+
+def amplitude_loop_case(down, up, levels=(0.67, 0.603, 0.67), steps=(22e-9, 36e-9), stop=50e-9,
+                        frequency=9.8e9):
+    # down and up map the time since a step to the fraction of that step covered
+    time = time_grid(stop)
+    first, second = steps
+    amplitude = np.full_like(time, levels[0])
+    lowered = (time >= first) & (time < second)
+    amplitude[lowered] = levels[0] + (levels[1] - levels[0]) * down(time[lowered] - first)
+    raised = time >= second
+    reached = levels[0] + (levels[1] - levels[0]) * down(second - first)
+    amplitude[raised] = reached + (levels[2] - reached) * up(time[raised] - second)
+    columns = {"time": time, **tank(2 * np.pi * frequency * time, amplitude)}
+    columns["v(amp_low)"] = square(time, np.array(steps), 0.0, ramp=50e-12)
+    return columns
 
 
 # committed cases

@@ -1,0 +1,34 @@
+dco amplitude_loop: amp_low steps the set point down at 22 ns and back at 36 ns
+.include cells/dco_top.spice
+.include benches/ip_load.inc
+
+xdut en band t8 t8 t8 t8 t8 t8 t8 t8 t0 t0 t0 t0 t0 t0 t0 amp_low divp divn vdd 0 dco_top
+
+* code 8, low band
+vband band 0 0
+vt8 t8 0 {vdd}
+vt0 t0 0 0
+
+* enable at 1 ns
+ven ens 0 pwl(0 0 1n 0 1.05n {vdd})
+ren ens en 100
+
+* amp_low from a kit inverter, its input falling at 22 ns and rising at 36 ns
+vstep steps 0 pwl(0 {vdd} 22n {vdd} 22.05n 0 36n 0 36.05n {vdd})
+rstep steps step_in 200
+cstep step_in 0 2f
+xstep amp_low step_in vdd 0 sg13g2_inv_1
+cwamp amp_low 0 5f
+
+.tran 1p 50n
+.control
+save v(xdut.tp) v(xdut.tn) v(amp_low)
+run
+let tp = v(xdut.tp)
+let tn = v(xdut.tn)
+let amp_low = v(amp_low)
+set wr_singlescale
+set wr_vecnames
+wrdata amplitude_loop.dat tp tn amp_low
+.endc
+.end
