@@ -89,13 +89,14 @@ The project needs these tools, which come with the machine and are not installed
 
 | Bench | Run | Figures |
 |---|---|---|
-| tuning | enable, 20 ns, then all 32 states held 2.5 ns each | f_min_ghz, f_max_ghz, overlap_steps, step_min_mhz, step_max_mhz |
+| tuning | enable, 20 ns, then all 32 states, each measured over 1.25 ns after a 1.0 ns wait for the amplitude loop | f_min_ghz, f_max_ghz, overlap_steps, step_min_mhz, step_max_mhz |
 | states | enable, 20 ns, then band and code at 0 and 15, 5 ns each | lag_max_ps, vdiff_min_v, power_mw |
 | pushing | the four extreme states at 1.14, 1.20 and 1.26 V | push_max_mhz_per_v (largest slope between adjacent supply points) |
 | startup | enable from the pin at 2 ns, off at 30 ns, on again at 40 ns, code 8, low band | startup_ns, second start, swing and current with enable low, DC of g1 and g2 |
 | noise | AC of the loaded tank and .noise of the core | pn_1mhz_dbc (Leeson estimate, no flicker corner) |
-| system | the whole IP under dco_ctrl in d_cosim, band 0 then band 1 | range_shift_pct on the divider output, which must run at half the tank frequency |
-| digitizer | one digitizer from a 10 GHz sine through 30 ohm into one top's gate | lag, power (no row) |
+| system | the whole IP under dco_ctrl in d_cosim, band 0 then band 1, 100 ns | range_shift_pct on the divider output, which must run at half the tank frequency |
+| amplitude_loop | code 8, low band, amp_low raised at 22 ns and lowered at 36 ns through a kit inverter | overshoot_pct (the worse of both steps, relative to the step), settled amplitudes and 2% settling times |
+| digitizer | one digitizer from a 10.75 GHz sine of 0.33 V peak through 30 ohm into one top's gate, then its release from kick | lag, power, release shift, current with en low (no row) |
 | varactor | the fine bank in both states under a tank-like swing at 1.14, 1.20 and 1.26 V | capacitance and Q a node (no row) |
 | cml | bias, buffer and divider from a tank-like sine at 10, 9.3 and 10.75 GHz | ratio, swings, currents, headroom (no row) |
 | ctrl | dco_ctrl with its bridges and standard-cell drivers on the bank lines | errors in reset, hold and follow (no row) |
