@@ -23,8 +23,11 @@ etp rtp 0 xdut.tp 0 1
 etn rtn 0 xdut.tn 0 1
 eg1 rg1 0 xdut.xcore.g1 0 1
 eg2 rg2 0 xdut.xcore.g2 0 1
+egp1 rgp1 0 xdut.xcore.gp1 0 1
+egp2 rgp2 0 xdut.xcore.gp2 0 1
+ebias rbias 0 xdut.xcore.bias 0 1
 eenb renb 0 xdut.xcore.en_b 0 1
-xreplica rtp rtn rg1 rg2 renb rvdd 0 dco_pair
+xreplica rtp rtn rg1 rg2 rgp1 rgp2 rbias renb rvdd 0 dco_pair
 vreplica rvdd 0 {vdd}
 
 * lone rppd for the noise check

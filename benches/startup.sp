@@ -25,12 +25,24 @@ echo "g2_dc_v = $&g2_dc"
 echo "tank_cm_dc_v = $&cm_dc"
 destroy all
 
-save v(xdut.tp) v(xdut.tn) v(en) v(xdut.xcore.g1) v(xdut.xcore.g2) i(vdd)
+save v(xdut.tp) v(xdut.tn) v(en) v(xdut.xcore.g1) v(xdut.xcore.g2) i(vdd) v(xdut.xcore.kick)
++ v(xdut.xcore.bias) v(xdut.xcore.gp1) v(xdut.xcore.gp2) v(xdut.xcore.xloop.pb) v(vdd)
 tran 1p 70n
 let tp = v(xdut.tp)
 let tn = v(xdut.tn)
 meas tran g1_off_v find v(xdut.xcore.g1) at=1.9n
 meas tran g2_off_v find v(xdut.xcore.g2) at=1.9n
+
+* kick release, pair gate bias and loop reference
+meas tran release_s when v(xdut.xcore.kick)=0.5 fall=1
+meas tran bias_release_v find v(xdut.xcore.bias) when v(xdut.xcore.kick)=0.5 fall=1
+meas tran gp1_release_v find v(xdut.xcore.gp1) when v(xdut.xcore.kick)=0.5 fall=1
+meas tran gp2_release_v find v(xdut.xcore.gp2) when v(xdut.xcore.kick)=0.5 fall=1
+meas tran bias_run_v avg v(xdut.xcore.bias) from=25n to=29n
+meas tran bias_run2_v avg v(xdut.xcore.bias) from=65n to=69n
+let ref_vsg = v(vdd) - v(xdut.xcore.xloop.pb)
+meas tran loop_ref_vsg_v find ref_vsg at=25n
+meas tran loop_ref2_vsg_v find ref_vsg at=65n
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat tp tn en i(vdd)

@@ -1,9 +1,10 @@
 .subckt dco_core tp tn en band therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7
 + therm8 therm9 therm10 therm11 therm12 therm13 therm14 amp_low vdd vss
-xpair tp tn g1 g2 en_b vdd vss dco_pair
-xdig1 tp g1 en vss vdd vss dco_digitizer
-xdig2 tn g2 en vss vdd vss dco_digitizer
-xstart en tn en_b vdd vss dco_startup
+xpair tp tn g1 g2 gp1 gp2 bias en_b vdd vss dco_pair
+xdig1 tp g1 en kick vdd vss dco_digitizer
+xdig2 tn g2 en kick vdd vss dco_digitizer
+xstart en tp tn bias gp1 gp2 kick en_b vdd vss dco_startup
+xloop tp tn bias amp_low en vdd vss dco_amplitude_loop
 xfine tp tn therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7
 + therm8 therm9 therm10 therm11 therm12 therm13 therm14 vdd vss dco_fine_bank
 xrange tp tn band vdd vss dco_range_bank

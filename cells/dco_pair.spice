@@ -1,19 +1,21 @@
-.subckt dco_pair tp tn g1 g2 en_b vdd vss
-* cross-coupled nmos, 3 mA a side near 0.6 V gate drive
-xmn1 tp tn vss vss sg13_lv_nmos w=48u l=0.13u ng=24
-xmn2 tn tp vss vss sg13_lv_nmos w=48u l=0.13u ng=24
+.subckt dco_pair tp tn g1 g2 gp1 gp2 bias en_b vdd vss
+* cross-coupled nmos, wide so the tank common mode (its vgs) stays near 0.53 v at ss and 1.08 v
+xmn1 tp tn vss vss sg13_lv_nmos w=144u l=0.13u ng=72
+xmn2 tn tp vss vss sg13_lv_nmos w=144u l=0.13u ng=72
 
-* cross-coupled pmos, twice the nmos width for equal gm
-xmp1 tp tn s1 vdd sg13_lv_pmos w=160u l=0.13u ng=80
-xmp2 tn tp s2 vdd sg13_lv_pmos w=160u l=0.13u ng=80
+* pmos pair, gates coupled from the opposite node and biased by the amplitude loop
+xmp1 tp gp1 s1 vdd sg13_lv_pmos w=64u l=0.13u ng=32 ; full gate drive from bias, about 3.4 mA at ss 85 c
+xmp2 tn gp2 s2 vdd sg13_lv_pmos w=64u l=0.13u ng=32 ; full gate drive from bias, about 3.4 mA at ss 85 c
+xcc1 tn gp1 cap_cmim w=15u l=15u ; 0.34 pf, 4.4 times the 77 ff gate
+xcc2 tp gp2 cap_cmim w=15u l=15u ; 0.34 pf, 4.4 times the 77 ff gate
+xrg1 gp1 bias vss rppd w=1u l=13u ; 3.4k, 1.4 ns with cc and the gate
+xrg2 gp2 bias vss rppd w=1u l=13u ; 3.4k, 1.4 ns with cc and the gate
 
-* switched tops, about 40 ohm in triode: 32u left the swing at 0.55 V, 48u gives 0.66 V (doc/notes)
-xmt1 s1 g1 vdd vdd sg13_lv_pmos w=48u l=0.13u ng=24
-xmt2 s2 g2 vdd vdd sg13_lv_pmos w=48u l=0.13u ng=24
-
-* bridges, about 200 ohm at ss and 1.08 V
-xmb1 s1 en_b vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12
-xmb2 s2 en_b vdd vdd sg13_lv_pmos w=24u l=0.13u ng=12
+* switched tops and bridges, drawn as one row per side sharing their s and vdd strips
+xmt1 s1 g1 vdd vdd sg13_lv_pmos w=64u l=0.13u ng=32 as=12.16p ad=12.16p ps=76.16u pd=76.16u ; held at 64u until the digitizer is final
+xmt2 s2 g2 vdd vdd sg13_lv_pmos w=64u l=0.13u ng=32 as=12.16p ad=12.16p ps=76.16u pd=76.16u ; held at 64u until the digitizer is final
+xmb1 s1 en_b vdd vdd sg13_lv_pmos w=96u l=0.13u ng=48 as=18.84p ad=18.24p ps=118.84u pd=114.24u ; about 30 ohm, carries the start current while the tops sit near threshold
+xmb2 s2 en_b vdd vdd sg13_lv_pmos w=96u l=0.13u ng=48 as=18.84p ad=18.24p ps=118.84u pd=114.24u ; about 30 ohm, carries the start current while the tops sit near threshold
 
 * bypass, 1 pF a top (16 ohm at 10 GHz)
 xcb1 vdd s1 cap_cmim w=26u l=26u
@@ -22,4 +24,6 @@ xcb2 vdd s2 cap_cmim w=26u l=26u
 * estimated wire loads
 cw1 s1 vss 5f
 cw2 s2 vss 5f
+cwg1 gp1 vss 3f
+cwg2 gp2 vss 3f
 .ends dco_pair

@@ -1,33 +1,64 @@
-.subckt dco_startup en tn en_b vdd vss
+.subckt dco_startup en tp tn bias gp1 gp2 kick en_b vdd vss
 * bridge gate driver
-xmpb en_b en vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmnb en_b en vss vss sg13_lv_nmos w=1u l=0.13u
+xmpb en_b en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; 0.2 pf of bridge gate in about 50 ps
+xmnb en_b en vss vss sg13_lv_nmos w=2u l=0.13u ; matches xmpb
 
-* one-shot delay, about 1 ns from 20 kohm and 60 fF
-xmp1 d1 en vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmn1 d1 en vss vss sg13_lv_nmos w=0.5u l=0.13u
-xr1 d1 d2 vss rppd w=0.5u l=38u
-xc1 d2 vss cap_cmim w=6.3u l=6.3u
-xmp2 d3 d2 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmn2 d3 d2 vss vss sg13_lv_nmos w=0.5u l=0.13u
+* level detector on bias, trips low so that the kick ends only near the start value
+xmpl det bias vdd vdd sg13_lv_pmos w=0.5u l=1u ; weak, puts the trip point near the nmos threshold
+xmnl det bias vss vss sg13_lv_nmos w=2u l=0.13u ; strong against xmpl
+xmpl2 det_b det vdd vdd sg13_lv_pmos w=1u l=0.13u ; minimum logic
+xmnl2 det_b det vss vss sg13_lv_nmos w=0.5u l=0.13u ; minimum logic
 
-* kick = not (en and delayed en)
-xmpk1 k0 en vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmpk2 k0 d3 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xmnk1 k0 en kx vss sg13_lv_nmos w=1u l=0.13u
-xmnk2 kx d3 vss vss sg13_lv_nmos w=1u l=0.13u
+* released = detected or past the hold, so a later rise of bias cannot restart the kick
+xmpy1 rel det_b vdd vdd sg13_lv_pmos w=1u l=0.13u ; minimum logic
+xmpy2 rel hold_b vdd vdd sg13_lv_pmos w=1u l=0.13u ; minimum logic
+xmny1 rel det_b ry vss sg13_lv_nmos w=1u l=0.13u ; minimum logic, stacked
+xmny2 ry hold_b vss vss sg13_lv_nmos w=1u l=0.13u ; minimum logic, stacked
 
-* buffer to the kick gate
-xmp3 k1 k0 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmn3 k1 k0 vss vss sg13_lv_nmos w=1u l=0.13u
-xmp4 kick k1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
-xmn4 kick k1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+* kick = not (en and released), also high while en is low
+xmpk1 k0 en vdd vdd sg13_lv_pmos w=1u l=0.13u ; minimum logic
+xmpk2 k0 rel vdd vdd sg13_lv_pmos w=1u l=0.13u ; minimum logic
+xmnk1 k0 en kx vss sg13_lv_nmos w=1u l=0.13u ; minimum logic, stacked
+xmnk2 kx rel vss vss sg13_lv_nmos w=1u l=0.13u ; minimum logic, stacked
 
-* kick nmos, holds the tank low against the bridges
-xmk tn kick vss vss sg13_lv_nmos w=40u l=0.13u ng=20
+* buffer to the kick gate and the digitizers' hold
+xmp3 k1 k0 vdd vdd sg13_lv_pmos w=2u l=0.13u ; fan-out of four
+xmn3 k1 k0 vss vss sg13_lv_nmos w=1u l=0.13u ; fan-out of four
+xmp4 kick k1 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ; about 60 ff of kick gate and digitizer inputs
+xmn4 kick k1 vss vss sg13_lv_nmos w=4u l=0.13u ng=2 ; releases the kick in about 30 ps
+
+* gate hold after the release, about 2 ns at ss; cleared at once while the kick is on
+xmph dtop k0 vdd vdd sg13_lv_pmos w=1u l=0.13u ; charges the delay only after the release
+xrh dtop dh vss rppd w=0.5u l=20u ; 10k
+xch dh vss cap_cmim w=9u l=9u ; 120 ff, 1.2 ns to the inverter's threshold at typical
+xmnh dh k0 vss vss sg13_lv_nmos w=2u l=0.13u ; empties the delay within 0.1 ns, so a second start is timed like the first
+xmpi hold_b dh vdd vdd sg13_lv_pmos w=1u l=0.13u ; minimum logic
+xmni hold_b dh vss vss sg13_lv_nmos w=0.5u l=0.13u ; minimum logic
+
+* precharge = en and not past the hold
+xmpp1 p0 en vdd vdd sg13_lv_pmos w=1u l=0.13u ; minimum logic
+xmpp2 p0 hold_b vdd vdd sg13_lv_pmos w=1u l=0.13u ; minimum logic
+xmnp1 p0 en px vss sg13_lv_nmos w=1u l=0.13u ; minimum logic, stacked
+xmnp2 px hold_b vss vss sg13_lv_nmos w=1u l=0.13u ; minimum logic, stacked
+xmpp3 pre p0 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; drives 16 um of switch gate
+xmnp3 pre p0 vss vss sg13_lv_nmos w=2u l=0.13u ; drives 16 um of switch gate
+
+* precharge of bias to vss (full pair current) and of the pair's gates to bias
+xmnpre bias pre vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ; about 150 ohm, empties bias and the gates within 1 ns
+xmnh1 gp1 pre bias vss sg13_lv_nmos w=4u l=0.13u ng=2 ; about 300 ohm, 0.12 ns with cc and the gate
+xmnh2 gp2 pre bias vss sg13_lv_nmos w=4u l=0.13u ng=2 ; matches xmnh1
+
+* kick nmos on tn and its twin on tp, held off, for equal loads
+xmk tn kick vss vss sg13_lv_nmos w=40u l=0.13u ng=20 ; sinks the bridge current with the tank below the nmos threshold
+xmkt tp vss vss vss sg13_lv_nmos w=40u l=0.13u ng=20 ; matches xmk on tp
 
 * estimated wire loads
-cw1 en_b vss 3f
-cw2 d3 vss 1f
-cw3 kick vss 3f
+cw1 en_b vss 5f
+cw2 kick vss 3f
+cw3 pre vss 3f
+cw4 det vss 1f
+cw5 k0 vss 1f
+cw6 rel vss 1f
+cw7 dh vss 1f
+cw8 hold_b vss 1f
 .ends dco_startup

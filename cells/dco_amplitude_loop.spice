@@ -1,0 +1,77 @@
+.subckt dco_amplitude_loop tp tn bias amp_low en vdd vss
+
+* enable
+xmei en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ; drives four small gates
+xnei en_b en vss vss sg13_lv_nmos w=0.5u l=0.13u ; drives four small gates
+
+* beta multiplier, about 20 ua a branch, so the set point does not follow the supply
+xnb1 nb nb vss vss sg13_lv_nmos w=2u l=1u ; unit of every nmos mirror here
+xnb2 pb nb ns vss sg13_lv_nmos w=8u l=1u ng=4 ; four units against the source resistor
+xrs ns vss vss rppd w=0.5u l=9u ; 4.8k sets the branch current
+xpb1 pb pb vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ; unit of every pmos mirror here, 1 um for supply rejection
+xpb2 nb pb vdd vdd sg13_lv_pmos w=4u l=1u ng=2 ; matches xpb1
+xpboff pb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; holds pb at vdd when off
+xnboff nb en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ; holds nb at vss when off
+
+* start-up, injects into nb while pb sits near vdd
+xpsi run pb vdd vdd sg13_lv_pmos w=1u l=0.13u ; trips once pb falls about 0.45 v
+xnsi run pb vss vss sg13_lv_nmos w=0.3u l=4u ; weak pull-down, loses to xpsi when running
+xpse sx en_b vdd vdd sg13_lv_pmos w=2u l=0.13u ; injection only while enabled
+xpss nb run sx vdd sg13_lv_pmos w=2u l=0.13u ; tens of ua into nb, the reference settles within the kick
+
+* set point across a floating pmos diode in its own well, so neither body effect nor the supply moves it
+xrtop vdd vrep vss rppd w=0.5u l=10u ; 5.3k, puts the replica gate near vdd - 0.35 v
+xpref vx vx vrep vrep sg13_lv_pmos w=32u l=0.5u ng=8 ; weak inversion, vsg falls with temperature as the detector's loss rises
+xnsink vx nb vss vss sg13_lv_nmos w=6u l=1u ng=3 ; three units for the diode and the divider
+xrd2 vrep vmid vss rppd w=0.5u l=12.7u ; with xrd3, 0.42 of vsg is the set point
+xrd3 vmid vdet vss rppd w=0.5u l=3.9u ; shorted by amp_low for a set point about 10% lower
+xrd4 vdet vx vss rppd w=0.5u l=23.4u ; rest of the divider
+xmlow vmid amp_low vdet vss sg13_lv_nmos w=8u l=0.13u ng=4 ; about 150 ohm against the 2.1k it shorts
+xcdet vdd vdet cap_cmim w=6u l=6u ; 54 ff, keeps the detector bias quiet
+xcrep vdd vrep cap_cmim w=6u l=6u ; matches xcdet
+
+* detector gates, coupled from the tank
+xccd1 tp da cap_cmim w=6u l=6u ; 54 ff, about ten times the follower's gate
+xccd2 tn db cap_cmim w=6u l=6u ; matches xccd1
+xccr1 tp dr cap_cmim w=4.24u l=4.24u ; half of xccd1 from each node, so the replica sees only the common mode
+xccr2 tn dr cap_cmim w=4.24u l=4.24u ; matches xccr1
+xrgd1 da vdet vss rppd w=0.5u l=40u ; 21k, 1.2 ns with the coupling cap
+xrgd2 db vdet vss rppd w=0.5u l=40u ; matches xrgd1
+xrgr dr vrep vss rppd w=0.5u l=40u ; matches xrgd1
+
+* peak followers and the replica at the common mode
+xmd1 vdd da pk vss sg13_lv_nmos w=4u l=0.13u ng=2 ; weak inversion at 5 ua, so the loss at the peak depends little on the current
+xmd2 vdd db pk vss sg13_lv_nmos w=4u l=0.13u ng=2 ; matches xmd1
+xmr vdd dr rf vss sg13_lv_nmos w=4u l=0.13u ng=2 ; matches xmd1
+xnk1 pk nb vss vss sg13_lv_nmos w=0.5u l=1u ; quarter unit, 5 ua
+xnk2 pk nb vss vss sg13_lv_nmos w=0.5u l=1u ; quarter unit, 5 ua
+xnkr rf nb vss vss sg13_lv_nmos w=0.5u l=1u ; quarter unit, the replica's one follower
+xchold pk vss cap_cmim w=8u l=8u ; 96 ff, 10 mv of ripple at 10 ua
+xchr rf vss cap_cmim w=8u l=8u ; matches xchold
+
+* error amplifier, output rises with the swing
+xpt tail pb vdd vdd sg13_lv_pmos w=20u l=0.5u ng=10 ; about 0.2 ma, slews the pair's gates within the start-up budget
+xpa1 ld pk tail tail sg13_lv_pmos w=24u l=0.5u ng=6 ; pmos inputs, so the output reaches vss
+xpa2 bias rf tail tail sg13_lv_pmos w=24u l=0.5u ng=6 ; matches xpa1
+xnl1 ld ld vss vss sg13_lv_nmos w=32u l=0.5u ng=16 ; low overdrive, so the output pulls bias close to vss
+xnl2 bias ld vss vss sg13_lv_nmos w=32u l=0.5u ng=16 ; matches xnl1
+xcdec vdd bias cap_cmim w=14u l=14u ; 0.29 pf, with the pair's gates sets the dominant pole
+
+* off: bias at vdd, pair gates off
+xmoff bias en vdd vdd sg13_lv_pmos w=2u l=0.13u ; charges bias and the pair's gates within the off time
+
+* estimated wire loads
+cw1 vx vss 3f
+cw2 pk vss 3f
+cw3 rf vss 3f
+cw4 tail vss 2f
+cw5 ld vss 2f
+cw6 bias vss 5f
+cw7 da vss 1f
+cw8 db vss 1f
+cw9 dr vss 1f
+cw10 nb vss 2f
+cw11 pb vss 2f
+cw12 vrep vss 2f
+cw13 vdet vss 2f
+.ends dco_amplitude_loop
