@@ -75,7 +75,7 @@ destroy all
 alterparam enable=0
 reset
 save v(xdut.tp) v(xdut.tn)
-tran 1p 21n
+tran 1p 31n
 let tp = v(xdut.tp)
 let tn = v(xdut.tn)
 wrdata noise_tran.dat tp tn

@@ -1,4 +1,4 @@
-.subckt dco_amplitude_loop tp tn bias amp_low en vdd vss
+.subckt dco_amplitude_loop tp tn bias amp_low en pre vdd vss
 
 * enable
 xmei en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ; drives four small gates
@@ -57,6 +57,12 @@ xnl1 ld ld vss vss sg13_lv_nmos w=32u l=0.5u ng=16 ; low overdrive, so the outpu
 xnl2 bias ld vss vss sg13_lv_nmos w=32u l=0.5u ng=16 ; matches xnl1
 xcdec vdd bias cap_cmim w=14u l=14u ; 0.29 pf, with the pair's gates sets the dominant pole
 
+* floor of bias, a pmos replica less an nmos vgs, so the core starts near its running current
+xrep vr vr vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; puts the floor near 0.18 v at typical and near vss at both slow corners
+xnrep vr nb vss vss sg13_lv_nmos w=2u l=1u ; one unit
+xncl cfl vr bias vss sg13_lv_nmos w=16u l=0.13u ng=8 ; holds bias against the amplifier's full tail
+xpcfl cfl pre vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; off during the precharge, so bias still reaches the detector's trip point
+
 * off: bias at vdd, pair gates off
 xmoff bias en vdd vdd sg13_lv_pmos w=2u l=0.13u ; charges bias and the pair's gates within the off time
 
@@ -74,4 +80,6 @@ cw10 nb vss 2f
 cw11 pb vss 2f
 cw12 vrep vss 2f
 cw13 vdet vss 2f
+cw14 vr vss 2f
+cw15 cfl vss 3f
 .ends dco_amplitude_loop

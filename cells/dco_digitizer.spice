@@ -3,19 +3,19 @@
 * input coupling, four times each gate
 xcp in gp cap_cmim w=18.5u l=18.5u ; 0.51 pf against about 0.13 pf of pmos gate
 xcn in gn cap_cmim w=12.2u l=12.2u ; 0.22 pf against about 0.06 pf of nmos gate
-xrgp vbp gp vss rppd w=0.5u l=2u ; about 1.2k, 0.7 ns with the gate node, far above its reactance
-xrgn vbn gn vss rppd w=0.5u l=2u ; matches xrgp
+xrgp vbp gp vss rppd w=0.5u l=12u ; about 6.3k, five times less loss on the tank than 1.2k, xmbp shorts it after kick
+xrgn vbn gn vss rppd w=0.5u l=12u ; matches xrgp
 
 * inverter
-xmp out gp vdd vdd sg13_lv_pmos w=64u l=0.13u ng=24 ; 2.2 ma at the crossing at ss 85 c, charges the 64 um top
-xmn out gn nf vss sg13_lv_nmos w=28u l=0.13u ng=10 ; same current at a density that leaves the mirror into vbn its headroom
+xmp out gp vdd vdd sg13_lv_pmos w=64u l=0.13u ng=24 ; charges the 64 um top, its current set by the replica
+xmn out gn nf vss sg13_lv_nmos w=29u l=0.13u ng=10 ; 16.6 times xmnr, so the falling edge keeps pace with the rising one at ss
 xmf nf run_buf vss vss sg13_lv_nmos w=120u l=0.13u ng=40 ; footer, 0.9 ps of lag against 400 um, 3.5 ps at 40 um
 
 * reference, (vdd - vgs) over rppd
 xmh hdr en_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ; off with en
-xrref hdr nref vss rppd w=0.5u l=12u ; 75 ua at ss 85 c, 100 ua at tt
+xrref hdr nref vss rppd w=0.5u l=10u ; 1.2 times the current of 12 um, for the lag at ss
 xmnref nref nref vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ; low density, so the sinks below stay saturated at 0.25 v
-xmns vbp nref vss vss sg13_lv_nmos w=20u l=0.13u ng=5 ; pmos replica current, 145 ua at ss 85 c
+xmns vbp nref vss vss sg13_lv_nmos w=20u l=0.13u ng=5 ; pmos replica current
 xmns2 pref nref vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ; feeds the pmos reference
 xmpref pref pref vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; low density, so xmpm stays saturated 0.25 v below vdd
 xmpm dpm pref vdd vdd sg13_lv_pmos w=48u l=0.13u ng=12 ; nmos replica current

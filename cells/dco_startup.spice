@@ -1,4 +1,4 @@
-.subckt dco_startup en tp tn bias gp1 gp2 kick en_b vdd vss
+.subckt dco_startup en tp tn bias gp1 gp2 kick en_b pre vdd vss
 * bridge gate driver
 xmpb en_b en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; 0.2 pf of bridge gate in about 50 ps
 xmnb en_b en vss vss sg13_lv_nmos w=2u l=0.13u ; matches xmpb
@@ -40,8 +40,8 @@ xmpp1 p0 en vdd vdd sg13_lv_pmos w=1u l=0.13u ; minimum logic
 xmpp2 p0 hold_b vdd vdd sg13_lv_pmos w=1u l=0.13u ; minimum logic
 xmnp1 p0 en px vss sg13_lv_nmos w=1u l=0.13u ; minimum logic, stacked
 xmnp2 px hold_b vss vss sg13_lv_nmos w=1u l=0.13u ; minimum logic, stacked
-xmpp3 pre p0 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; drives 16 um of switch gate
-xmnp3 pre p0 vss vss sg13_lv_nmos w=2u l=0.13u ; drives 16 um of switch gate
+xmpp3 pre p0 vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; drives 16 um of switch gate here and the floor's 16 um switch in the loop
+xmnp3 pre p0 vss vss sg13_lv_nmos w=2u l=0.13u ; matches xmpp3
 
 * precharge of bias to vss (full pair current) and of the pair's gates to bias
 xmnpre bias pre vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ; about 150 ohm, empties bias and the gates within 1 ns

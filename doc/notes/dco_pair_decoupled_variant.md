@@ -19,7 +19,7 @@ The PMOS-decoupled core needs its gates held for a short time after the kick (se
 
 ## In the core
 
-With the loop and dco_startup in place, and the biased-gate digitizer, the startup bench (schematic) gives a tank common mode of 0.598 V at ss_1v08_m40c and 0.569 V at ss_1v08_85c while running, at the window's upper edge, and 0.48 V at tt_1v20_27c. Start-up (first and second start) is 9.4 ns and 7.8 ns at ss_1v08_m40c and 12.7 ns and 10.2 ns at ss_1v08_85c (build/h1/su8_ss_1v08_m40c, su10_ss_1v08_85c). The swing at both slow corners stays near 0.5 V, most likely because of the digitizer's load on the tank (see "dco_amplitude_loop: bias could not reach full current at ss 85 C").
+With the loop and dco_startup in place, and the biased-gate digitizer, the startup bench (schematic) gives a tank common mode of 0.598 V at ss_1v08_m40c and 0.569 V at ss_1v08_85c while running, at the window's upper edge, and 0.48 V at tt_1v20_27c. Start-up (first and second start) is 9.4 ns and 7.8 ns at ss_1v08_m40c and 12.7 ns and 10.2 ns at ss_1v08_85c (build/h1/su8_ss_1v08_m40c, su10_ss_1v08_85c). With the floor of `bias` added to dco_amplitude_loop the same bench gives 9.50 ns and 7.89 ns at ss_1v08_m40c and 12.9 ns and 10.4 ns at ss_1v08_85c (build/h1b/ta_su_ssm40, ta_su_ss85). The swing at both slow corners stays near 0.5 V, most likely because of the digitizer's load on the tank (see "dco_amplitude_loop: bias could not reach full current at ss 85 C").
 
 ## Bridges
 
