@@ -1,6 +1,6 @@
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
-BENCHES = system tuning pushing startup states noise digitizer varactor cml ctrl
+BENCHES = system tuning pushing startup states amplitude_loop noise digitizer varactor cml ctrl
 TYPICAL = tt_1v20_27c
 CORNERS = tt_1v20_27c ss_1v08_85c ss_1v08_m40c ff_1v32_m40c
 

@@ -14,7 +14,7 @@ xcn1 g2 tp cap_cmim w=6.3u l=6.3u ; 60 ff from tp to xdig2's output, cancels the
 xcn2 g1 tn cap_cmim w=6.3u l=6.3u ; matches xcn1
 
 * fixed tank trim, differential
-xctrim tp tn cap_cmim w=16u l=16u
+xctrim tp tn cap_cmim w=15.2u l=15.2u
 
 * estimated tank wiring, 20 fF a node
 cwp tp vss 20f
