@@ -48,8 +48,12 @@ test: test-measure rtl lint banks signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
+# results table of the locked rows from make corners and the mismatch run of tuning
+results:
+	$(PYTHON) benches/results_table.py
+
 # design runs outside CI, with generated configurations in build/
-.PHONY: pushing-split crossings
+.PHONY: results pushing-split crossings
 SPLIT_CORNERS = tt_1v20_27c,ff_1v32_m40c
 CROSSING_BENCHES = digitizer,varactor,cml,ctrl,startup,amplitude_loop
 

@@ -13,8 +13,8 @@ xcn tn xn cap_cmim w=14u l=14u
 xms xp gate xn vss sg13_lv_nmos w=100u l=0.13u ng=50
 
 * plate bias: vss when on, vdd when off to keep the junctions reversed
-xrp xp bias vss rppd w=0.5u l=40u
-xrn xn bias vss rppd w=0.5u l=40u
+xrp xp bias vss rppd w=0.5u l=8u ; about 5k, settles the plate within about 2 ns of a band switch
+xrn xn bias vss rppd w=0.5u l=8u ; matches xrp
 
 * estimated wire loads
 cwp xp vss 3f

@@ -36,9 +36,9 @@ cws{i} sd{i} vss 1f
 # sizes, with their reasons
 SIZES = dict(
     cc_w=10.0,    # 150 fF coupling, about twice the varactor in inversion
-    var_w=11.5,   # 11.5 um x 0.3 um in 5 fingers; 12 um took the top fine step at ff to 86 MHz
+    var_w=12.0,   # 12 um x 0.3 um in 6 fingers, about 50 fF in inversion
     var_l=0.3,
-    var_ng=5,
+    var_ng=6,
     rb_l=80.0,    # 40 kohm bias, Q above 50 against the gate node
 )
 

@@ -2,21 +2,23 @@
 
 pistontank is a 10 GHz digitally controlled LC oscillator for an X-band FMCW radar chip on IHP SG13G2. The core is a tailless complementary cross-coupled pair whose PMOS sources are fed through two switched top transistors, each gated by a one-inverter digitizer from the opposite tank phase, so that one top is always on in triode. A 15-unit thermometer varactor bank and a one-bit range bank tune the tank, a CML buffer and divide-by-2 deliver divp and divn at half the tank frequency, and a small SystemVerilog controller on the 100 MHz reference registers the tuning word, decodes it to thermometer code and holds the bank still for three edges after enable rises. Everything runs from one 1.2 V rail (1.08 to 1.32 V).
 
-The circuits are first-cut transistors on sg13_lv devices, cap_cmim and rppd. The oscillator meets its function at typical, and the slow corners do not start yet (see Results).
+The NMOS pair is cross-coupled at DC, so the tank's common mode is its VGS. The PMOS pair's gates are coupled from the opposite tank node through cap_cmim and biased from `bias`, which dco_amplitude_loop drives from a peak detector referred to the common mode, so the amplitude does not follow the supply. Each digitizer is an inverter whose two gates are coupled from its tank node and biased from constant-current replicas, and a 60 fF cap_cmim from each tank node to the opposite digitizer's output cancels the real part of the digitizers' Miller current. At enable, dco_startup holds tn low, precharges the gates and `bias`, keeps both tops off, releases the kick when a level detector sees `bias` near vss, and holds the gates on a low impedance for about 2 ns after the release. amp_low, a static input tied low in use, lowers the loop's set point by 10%.
 
 ```
- clk, rst_n, band, fine[3:0]            enable (pin)
-        |                                 |
-   +----v------+                          |
-   | dco_ctrl  |<-------------------------+
-   +-----+-----+ band_q, therm[14:0]      |
-         |                                v
-         |      +------------------ dco_core ------------------+
-         +----->| dco_startup   dco_fine_bank   dco_range_bank |
-                | dco_pair (MN1/2, MP1/2, tops MT1/2,          |
-                |           bypass CB1/2, bridges MB1/2)       |
-                | dco_digitizer x2 (tp to g1, tn to g2)        |
-                +--------------+----------------+--------------+
+ clk, rst_n, band, fine[3:0]            enable (pin)      amp_low (tied low)
+        |                                 |                 |
+   +----v------+                          |                 |
+   | dco_ctrl  |<-------------------------+                 |
+   +-----+-----+ band_q, therm[14:0]      |                 |
+         |                                v                 v
+         |      +------------------ dco_core ---------------------+
+         +----->| dco_startup (kick, twin, level detector)        |
+                | dco_pair (MN1/2 at DC, MP1/2 coupled via CC1/2, |
+                |           tops MT1/2, bypass CB1/2, bridges)    |
+                | dco_amplitude_loop (bias)   neutralising caps   |
+                | dco_digitizer x2 (tp to g1, tn to g2)           |
+                | dco_fine_bank   dco_range_bank   trim cap       |
+                +--------------+----------------+-----------------+
                                tp               tn
                                +--dco_inductor--+   250 pH, Q 10
                                |                |
@@ -61,7 +63,7 @@ Two commands do all the work on a fresh machine, from the project's root:
 | `make` | builds the logic, checks the generated bank, runs every bench of the whole IP at typical and prints the results table (`build/typical/spec/table.md`) |
 | `make test` | what CI runs: the measurement tests, the logic compiled in Icarus and linted in Verilator, the bank check, and `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 
-`make corners` runs each bench at each corner on its own and keeps its CPU time. `bash .ci/run` installs the packages that the project uses (make, rsync, patch, NumPy and pytest) and calls `make test`. `JOBS` sets the number of parallel simulations (default: all cores).
+`make corners` runs each bench at each corner on its own and keeps its CPU time, and `make results` prints the results table from those runs and from the mismatch run of tuning in `build/mismatch`. Two design runs stay outside CI: `make pushing-split` steps the supply of one group of blocks at a time on the pushing bench, and `make crossings` runs each block's shortest bench at the corner crossings that the locked corners leave out. `bash .ci/run` installs the packages that the project uses (make, rsync, patch, NumPy and pytest) and calls `make test`. `JOBS` sets the number of parallel simulations (default: all cores).
 
 The project needs these tools, which come with the machine and are not installed by CI:
 
@@ -79,10 +81,10 @@ The project needs these tools, which come with the machine and are not installed
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block, with the reason for each size beside the device. `dco_fine_bank.spice` is generated by `cells/gen_banks.py`, and `make banks` fails when they differ. |
 | `rtl/` | `dco_ctrl.sv`, the control logic |
-| `benches/` | one plain ngspice deck a bench |
+| `benches/` | one plain ngspice deck a bench, and the scripts of the design runs (`split_supplies.py`, `crossings.py`, `results_table.py`) |
 | `measure/` | period, envelope, start-up, lag, pushing and Leeson measurement on ngspice wrdata files |
 | `signoff/` | `dco.toml` (kind models), the locked limits and `pending` |
-| `tests/` | measurement tests, with their generated cases in `tests/cases/` |
+| `tests/` | measurement tests, with their generated cases in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | design review and design notes |
 
 ## Benches
