@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit existed, and nine findings (R1 to R9) were fixed in the plan. A second reading of the plan raised three more cases (C1 to C3). This table records each finding against the first-cut transistors, with the run or test that covers it. Every figure below comes from the schematic, run with ``signoff sim`` one bench at one corner (``make corners``, folders ``build/corners/BENCH-CORNER``), unless the row names another run.
+The architecture was reviewed before any circuit existed, and nine findings (R1 to R9) were fixed in the plan. A second reading of the plan raised three more cases (C1 to C3). The first table records each finding against the first-cut transistors, with the run or test that covered it then. Its figures come from the schematic of the first circuit, run with ``signoff sim`` one bench at one corner (``make corners`` of 2026-12-24), unless the row names another run. The second section holds the findings on the reworked core.
 
 .. list-table::
    :header-rows: 1
@@ -72,3 +72,108 @@ The architecture was reviewed before any circuit existed, and nine findings (R1 
      - medium
      - push_max_mhz_per_v is the largest frequency difference between adjacent supply points divided by 0.06 V, over all four states.
      - The measurement test with 10.000, 10.024 and 10.000 GHz, which must give 400 MHz/V, and row pushing.
+
+Second review and the reworked core
+-----------------------------------
+
+The first circuit did not start at either slow corner and missed the lag and pushing rows. The plan was changed (one pair's gates decoupled, an amplitude loop, AC-coupled digitizers with biased gates and a new start sequence) and read again, which raised R10 to R20. A reading of the first circuit's netlists and waveforms named seven repairs (P1 to P7). Figures in this section come from the schematic of the reworked core in the ``signoff run`` of CI on a clean clone (commit 3fd6981, 2026-12-25), unless the row names another run, and the README's results table holds every row at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by, and result
+   * - R10
+     - A tailless pair does not limit its current, so the amplitude followed the supply and the pair's pushing budget had no basis.
+     - high
+     - dco_amplitude_loop sets the PMOS pair's gate bias from a peak detector referred to the common mode, against a set point from a PMOS diode in its own well fed by a beta multiplier. The pushing budget is held at 200 MHz/V.
+     - Rows pushing and amplitude at every corner, row amplitude_loop. Pushing 134 MHz/V at tt, 43 at ss_1v08_85c, 94 at ff (met) and 364 MHz/V at ss_1v08_m40c (missed, pending), against 680 MHz/V at tt and 1083 MHz/V at ff on the first circuit. Amplitude met at every corner. amplitude_loop has no figure (R18). Pending.
+   * - R11
+     - A plain inverter of this kit lags about 29 ps at ss 85 C before it drives any top.
+     - high
+     - Each inverter gate is coupled through its own cap_cmim and biased from a diode replica carrying a constant fraction of one reference, so the current at the crossing, which sets the lag, holds over the corners. A 60 fF cap_cmim from each tank node to the opposite digitizer's output cancels the real part of the Miller current, which had cost the slow corners their amplitude.
+     - Digitizer bench, 64 um top, 10.75 GHz, 0.33 V peak: 16.1 ps at tt, 18.45 ps at ss_1v08_85c, 18.50 ps at ss_1v08_m40c, 13.8 ps at ff (build/h2c/r10n29_digitizer_CORNER). Row digitizer_lag: 16.2 ps at tt, 18.7 ps at ss_1v08_85c and at ss_1v08_m40c, 14.4 ps at ff (met).
+   * - R12
+     - The biases could not settle before the kick's release, and an RC one-shot gives a shorter pulse after a short off time.
+     - medium
+     - The gates and ``bias`` are precharged during the kick, the kick is released by a level detector on ``bias``, and every timing node is discharged when en falls.
+     - Row startup, the worse of the first start and a second start after 10 ns off: 2.79 ns at tt and 1.12 ns at ff (met, second start 2.76 and 1.11 ns). At both ss corners the envelope passes 90% of its peak by about 10 ns and then falls as the loop pulls it to its set point, so it is not flat within 2% over 25 to 30 ns (4.34% and 8.52%) and the row has no figure there. Pending.
+   * - R13
+     - The amplitude window at 1.08 V did not close with a current reference that spreads over temperature.
+     - medium
+     - The loop sets the amplitude (0.70 to 0.76 V at tt), and the common-mode window is read from the startup bench.
+     - Rows amplitude and power: the smallest amplitude of the four states is 0.719 V at tt, 0.661 V at ss_1v08_85c, 0.658 V at ss_1v08_m40c and 0.687 V at ff (met), and the power 22.73 mW at tt (met).
+   * - R14
+     - CI's run time reached about 30 minutes before the extracted core slowed anything.
+     - medium
+     - Tuning states hold 1.25 ns windows after a 1.0 ns wait, the system run is 100 ns. The measurement's tests show that a 1.25 ns window on an uneven time grid reads a frequency within 0.08 MHz, against the 4.4 MHz that a tenth of the smallest step needs.
+     - README's CPU table and CI's time: CI on a clean clone of 3fd6981 took 3,038 s on 8 cores, its first 18 minutes shared with a design run, against a 30-minute aim. Its runs took about 15,000 CPU seconds, so about 32 minutes on 8 idle cores and about 2 hours on 2. Missed.
+   * - R15
+     - The PMOS-decoupled variant cannot start at ss -40 C after a precharge, because the coupled gates follow the common mode up at the release.
+     - high
+     - The PMOS variant was chosen for its common mode (0.52 to 0.54 V at both slow corners in the trial deck, against 0.34 to 0.37 V for the NMOS variant), and the gates stay on about 300 ohm to ``bias`` for about 2 ns after the release.
+     - Row startup at ss_1v08_m40c: the core starts at ss_1v08_m40c (0.79 V by 10 ns), but the row has no figure there because the loop is still settling at 30 ns (R12). Pending. The startup bench prints the gate bias at the release.
+   * - R16
+     - A top sized for 60 mV at ss 85 C would take the total power over 24 mW.
+     - high
+     - The top stays at 64 um. On the digitizer bench a 48 um top lags 1.35 ps less and a 96 um top 1.7 ps more than the 64 um one at ss 85 C, and the 96 um top misses the row at both ss corners (build/h2/ftopW_CORNER).
+     - Row power: 22.73 mW at tt (met).
+   * - R17
+     - Holding both tops on during the kick puts 24 to 46 mA into the kick device.
+     - medium
+     - The digitizers' outputs are held high, tops off, through their kick input until the release, so the 40 um kick device sinks only the bridges' current.
+     - Rows startup and cover_high: cover_high 10.45 GHz at both ss corners and 10.63 GHz at tt (met). Startup as R12.
+   * - R18
+     - The amplitude loop's stability could not be measured with an internal set point.
+     - medium
+     - amp_low, a static input of the core, lowers the set point by 10%, and the amplitude_loop bench steps it through a kit inverter.
+     - Row amplitude_loop: no figure at any corner. At tt the envelope still creeps when amp_low steps, at ff the loop rings with an 8 to 10 ns period, and at both ss corners ``bias`` sits at its floor, so the step moves nothing. Pending.
+   * - R19
+     - A set point fed through rppd from vdd moves with the supply.
+     - medium
+     - The set point is a fraction of the VSG of a PMOS diode in its own well, fed by the beta multiplier. It moves 5 mV over 1.14 to 1.26 V at tt on the loop's own testbench, above the 4 mV aimed at.
+     - ``make pushing-split`` at tt and ff: the loop's group takes 80 MHz/V at tt and 48 MHz/V at ff against its budget of 20 (doc/notes, "dco_core: pushing split by supply group"). Missed, and the set point still moves 5 mV over the span.
+   * - R20
+     - The loop re-settles after every code step, which the shorter tuning windows had not allowed for.
+     - low
+     - Each tuning state waits 1.0 ns before its window. After the band switch the first high-band steps still read irregular at tt and ff, because the loop re-settles (doc/notes, "dco_range_bank: irregular fine steps after the band switch").
+     - Rows fine_step and fine_monotonic: fine_step 64.4 MHz at tt and 83.7 MHz at ff, fine_monotonic at least 39.3 MHz at every corner (both met).
+   * - P1
+     - Both pairs cross-coupled at DC leave about 0.5 V on each gate at ss, 1.08 V and -40 C.
+     - high
+     - The PMOS pair's gates are coupled through 0.34 pF cap_cmim and biased through 3.4 kohm rppd from ``bias``. The NMOS pair is 144 um, so its VGS puts the common mode inside the window.
+     - doc/notes, "dco_pair: the PMOS pair is the decoupled one", with both variants at both slow corners. Row startup: the first circuit never started at either ss corner; the reworked one starts at all four (as R12).
+   * - P2
+     - The amplitude follows the supply.
+     - high
+     - dco_amplitude_loop, with a floor on ``bias`` that follows the corner so the loop starts near its running point.
+     - Row amplitude_loop (pending, as R18) and row pushing: as R10.
+   * - P3
+     - DC-coupled digitizers forced a trip point below the common mode and a slow rising edge.
+     - high
+     - AC-coupled inverter with separately biased gates, constant-current replicas and a footer hold (as R11).
+     - Row digitizer_lag: met at every corner, 18.7 ps at worst. The digitizer's supply current is in the power row.
+   * - P4
+     - The kick device hangs on tn alone, and the start sequence had no precharge or hold.
+     - medium
+     - An equal kick device that stays off sits on tp, and the start sequence of R12 and R15 is built.
+     - Startup bench, both starts: as R12.
+   * - P5
+     - The pushing could not be split by cause.
+     - medium
+     - ``make pushing-split`` steps the supply of one group at a time on the pushing bench, at tt and ff.
+     - Its table: pair 110 and 132, banks 69 and 51, digitizers 70 and 71, loop 80 and 48 MHz/V at tt and ff. The buffer group was not run.
+   * - P6
+     - ``make signoff`` ran only signoff/dco.toml.
+     - medium
+     - ``make signoff`` runs ``signoff run`` on every configuration in signoff/ other than the limits files.
+     - CI's log: ``make test`` ran ``signoff run signoff/dco.toml``, the only configuration so far.
+   * - P7
+     - The lag measurement paired each edge with the nearest intended crossing, so an edge more than half a period late read as early.
+     - high
+     - The lag counts from the last intended crossing before the edge, with early edges allowed to a quarter period.
+     - Measurement tests with lags of 10 and 50 ps in both orders, a follower of the wrong polarity (56.7 ps, fails the row) and a 5 ps early edge. Planted fault digitizer_footer_width, a footer drawn at 24 um, fails digitizer_lag on the states bench at every corner (23.2, 29.2, 28.1 and 21.1 ps at tt, ss_1v08_85c, ss_1v08_m40c and ff, ``signoff sim`` on a patched copy). At 12 um it stopped g1 switching at both ss corners, which gave no value and so no catch in CI's run.

@@ -29,30 +29,36 @@ The NMOS pair is cross-coupled at DC, so the tank's common mode is its VGS. The 
 
 ## Results
 
-Every figure is from the schematic, run by `make corners` (one bench at one corner with `signoff sim`, folders `build/corners/BENCH-CORNER`) on 2026-12-24, except the mismatch rows, which come from `signoff sim signoff/dco.toml tuning --samples 10` at typical on the same day. CI's `signoff run` repeats all of them on every landing. "no start" means that the core did not oscillate, so the bench had nothing to measure. At tt the pushing bench's 1.14 V run is still starting when its first window opens, so CI's `signoff run` of 2026-12-24 gave no pushing figure at tt; the 680 MHz/V in the table is the slope from 1.20 to 1.26 V alone, measured by `python3 -m measure pushing --supplies 1.20,1.26` on that run's folder.
+Every figure is from the schematic of commit 3fd6981, in CI's `signoff run` on a clean clone (`bash .ci/run` with an empty HOME, 2026-12-25), and the table was printed by `python3 benches/results_table.py --signoff build/signoff/dco` in that clone. The mismatch rows are the worst of the ten fixed-seed samples at typical. "no value" means that the bench's measurement refused the run, and the reason stands in `signoff/pending`. The layout is not drawn yet, so no figure comes from an extracted netlist.
 
 | Row | Limit | tt_1v20_27c | ss_1v08_85c | ss_1v08_m40c | ff_1v32_m40c | Status |
 |---|---|---|---|---|---|---|
-| cover_low | at most 9.6 GHz | 9.436 | no start | no start | 9.475 | pending |
-| cover_high | at least 10.4 GHz | 10.868 | no start | no start | 10.862 | pending |
-| range_overlap | at least 1 step | 3.55 | no start | no start | 4.81 | pending |
-| fine_monotonic | at least 0 MHz | 44.3 | no start | no start | 42.2 | pending |
-| fine_step | at most 90 MHz | 65.4 | no start | no start | 66.7 | pending |
-| fine_monotonic_mismatch | at least 0 MHz, 10 samples | 43.66 (worst of 10) | | | | met |
-| fine_step_mismatch | at most 90 MHz, 10 samples | 65.93 (worst of 10) | | | | met |
-| digitizer_lag | at most 20 ps | 36.5 | no start | no start | 21.2 | pending |
-| pushing | at most 250 MHz/V | no start at 1.14 V (680 from 1.20 to 1.26 V) | no start | no start | 1083 | pending |
-| startup | at most 20 ns | 6.91 | no start | no start | 2.10 | pending |
-| amplitude | at least 0.6 V | 0.661 | no start | no start | 1.015 | pending |
-| power | at most 24 mW, tt only | 14.90 | | | | met |
-| phase_noise (stretch, Leeson estimate) | at most -100 dBc/Hz, tt only | -113.8 | | | | met |
-| function_tt | at least 3%, tt only | 6.35 | | | | met |
-| function | at least 3% | 6.35 | no start | no start | 5.72 | pending |
-| model_agreement | at most 0.5% | not built | | | | pending |
-| logic_bench, logic_reset | 0 | not built | | | | pending |
-| flow_setup, flow_hold, flow_route | slack at least 0 ns, 0 violations | not built | | | | pending |
+| cover_low | at most 9.6 GHz | 9.248 | 9.084 | 9.063 | 9.396 | met |
+| cover_high | at least 10.4 GHz | 10.63 | 10.45 | 10.45 | 10.79 | met |
+| range_overlap | at least 1 steps | 3.449 | 1.878 | 2.013 | 4.788 | met |
+| fine_monotonic | at least 0 MHz | 41.06 | 41.59 | 42.7 | 39.29 | met |
+| fine_step | at most 90 MHz | 64.44 | 57.87 | 59.31 | 83.71 | met |
+| fine_monotonic_mismatch | at least 0 MHz | 38.39 (worst of 10) |  |  |  | met |
+| fine_step_mismatch | at most 90 MHz | 66.64 (worst of 10) |  |  |  | met |
+| digitizer_lag | at most 20 ps | 16.17 | 18.69 | 18.73 | 14.41 | met |
+| pushing | at most 250 MHz/V | 134.3 | 43.21 | 364.2 | 93.64 | missed |
+| startup | at most 20 ns | 2.793 | no value | no value | 1.125 | missed |
+| amplitude | at least 0.6 V | 0.7188 | 0.6613 | 0.6579 | 0.6873 | met |
+| amplitude_loop | at most 20 % | no value | no value | no value | no value | missed |
+| power | at most 24 mW | 22.73 |  |  |  | met |
+| phase_noise | at most -100 dBc/Hz | -111.9 |  |  |  | met (stretch) |
+| function_tt | at least 3 % | 6.334 |  |  |  | met |
+| function | at least 3 % | 6.334 | 6.841 | 6.849 | 5.849 | met |
+| model_agreement | at most 0.5 % | not run | not run | not run | not run | not built |
+| logic_bench | at most 0 | not run |  |  |  | not built |
+| logic_reset | at most 0 | not run |  |  |  | not built |
+| flow_setup | at least 0 ns | not run |  |  |  | not built |
+| flow_hold | at least 0 ns | not run |  |  |  | not built |
+| flow_route | at most 0 | not run |  |  |  | not built |
 
-Every row that is not met stands in `signoff/pending` with its figure and reason, together with the parts that are not built yet (the drawn core, the model, the logic bench, the OpenROAD flow, the planted faults and the datasheet). The design review, with a run for each finding, is in `doc/design_review.rst`, and each design failure met so far has a note in `doc/notes/`.
+The states bench draws 32.9 mW at ff_1v32_m40c, where no row bounds the power. The planted fault digitizer_footer_width (tests/faults), a digitizer footer drawn at 24 um where 120 um is meant, must fail digitizer_lag at every corner (see CPU time for its runs). `make pushing-split` splits the pushing by supply group (doc/notes, "dco_core: pushing split by supply group"), and `make crossings` was not run on the reworked core.
+
+Every row that is not met, and every part that is not built yet (the drawn core, the model, the logic bench, the OpenROAD flow, three of the planted faults, the crossings and the datasheet), stands in `signoff/pending` with its figure and reason. The design review, with a run for each finding, is in `doc/design_review.rst`, and each design failure met so far has a note in `doc/notes/`.
 
 ## Running it
 
@@ -105,19 +111,16 @@ The project needs these tools, which come with the machine and are not installed
 
 ## CPU time
 
-The table gives the CPU seconds of each bench at each corner from `make corners` (one thread a run), divided by its simulated time (cml and ctrl were timed at ss_1v08_m40c only). The slow corners ran without oscillation and are faster than a working core would be.
+The table gives the wall time of each run in CI's `signoff run` of 2026-12-25 on this machine's 8 cores, read from the times of its run folders. Every run had a core of its own, except the first wave of tuning runs (the four corners and four mismatch samples), which shared the machine with a design run for about 18 minutes. For tuning the table therefore gives the six later mismatch samples (454 to 473 s). The design benches without a row (digitizer, varactor, cml, ctrl) are not part of `signoff run`.
 
 | Bench | Simulated ns | tt s | ss 85 C s | ss -40 C s | ff s | s a simulated ns |
 |---|---|---|---|---|---|---|
-| tuning | 101 | 255 | 223 | 235 | 271 | 2.4 |
-| states | 41 | 101 | 85 | 104 | 116 | 2.5 |
-| pushing | 99 | 241 | 256 | 260 | 331 | 2.8 |
-| startup | 70 | 213 | 151 | 189 | 184 | 2.6 |
-| noise | 21 | 53 | 42 | 54 | 64 | 2.6 |
-| system | 120 | 442 | 593 | 446 | 593 | 4.3 |
-| digitizer | 6 | 2 | 2 | 2 | 2 | 0.3 |
-| varactor | 54 | 173 | 177 | 165 | 169 | 3.2 |
-| cml | 11.8 | | | 7 | | 0.6 |
-| ctrl | 120 | | | 8 | | 0.07 |
+| tuning | 93 | 454 to 473 (samples) | | | | 4.9 |
+| states | 41 | 203 | 220 | 197 | 203 | 5.0 |
+| pushing | 99 | 529 | 575 | 531 | 516 | 5.4 |
+| startup | 70 | 341 | 339 | 348 | 340 | 4.9 |
+| amplitude_loop | 50 | 252 | 245 | 248 | 248 | 5.0 |
+| noise | 31 | 155 | | | | 5.0 |
+| system | 100 | 587 | 578 | 604 | 661 | 6.1 |
 
-The four corners take about 6,200 CPU seconds and the ten mismatch samples of tuning about 2,550 more, so a whole `signoff run` needs about 8,800 CPU seconds. CI's run on a clean clone of 2026-12-24 (`bash .ci/run` with an empty HOME, `signoff run -j 8`) took 1,550 s, about 26 minutes, on this machine's 8 cores; its 31 simulations took 8,023 s in all, read from the times of their run folders, and the four system runs (811 to 985 s each) set the end. Projected to 2 cores that is about 4,000 s, 67 minutes, which is above CI's 30-minute aim.
+The reworked core costs about twice the CPU of the first circuit for each simulated ns (2.4 to 4.3 s before). A whole `signoff run` is 14 tuning runs, 16 runs of the other benches with rows, one noise run and four states runs of the planted fault, about 15,000 CPU seconds, so it needs about 32 minutes on 8 cores when nothing else runs and about 2 hours on 2. CI's run of commit 3fd6981 on a clean clone (`bash .ci/run` with an empty HOME and a copy of shared beside it) took 3,038 s, about 51 minutes, on 8 cores, with its first 18 minutes shared with a design run. It ended SIGNOFF FAIL, for three reasons that the next commit corrects: signoff/pending at that commit still named fine_step, which is met, and lacked startup, which has no figure at both ss corners, and the planted fault, then a footer of 12 um, stopped g1 switching at both ss corners, which gives no value instead of a failed row, so it was no catch. The fault is now a footer of 24 um, which on the states bench (`signoff sim` on a patched copy) fails digitizer_lag with 23.2 ps at tt, 29.2 ps at ss_1v08_85c, 28.1 ps at ss_1v08_m40c and 21.1 ps at ff. The next commit has not had a whole CI run of its own before the landing's.
