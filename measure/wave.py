@@ -254,13 +254,12 @@ def amplitude_steps(time, signal, steps, stop, what="amplitude step", lead=5e-9,
     middles, amplitudes = envelope(time, signal, bounds[0], stop, what)
 
     # settled level at the end of each span
-    levels = []
-    for begin, end in zip(bounds, bounds[1:]):
-        tail = amplitudes[(middles >= end - flat_span) & (middles <= end)]
+    tails = [amplitudes[(middles >= end - flat_span) & (middles <= end)] for end in bounds[1:]]
+    for end, tail in zip(bounds[1:], tails):
         if len(tail) < min_cycles:
             raise MeasureError(f"{what}: {len(tail)} cycles in the {flat_span * 1e9:g} ns before "
                                f"{end * 1e9:g} ns, at least {min_cycles} needed")
-        levels.append(tail.mean())
+    levels = [tail.mean() for tail in tails]
     if min(levels) < min_amplitude:
         raise MeasureError(f"{what}: settled envelope {min(levels):.3g} V, below {min_amplitude:g} V, "
                            f"so nothing oscillates")
@@ -273,10 +272,9 @@ def amplitude_steps(time, signal, steps, stop, what="amplitude step", lead=5e-9,
                                f"{min_step * 100:g}% needed")
 
     # each settled span must be flat to the settling band of its step
-    for index, (begin, end) in enumerate(zip(bounds, bounds[1:])):
+    for index, (end, tail) in enumerate(zip(bounds[1:], tails)):
         step = max(index, 1)
         size = abs(levels[step] - levels[step - 1])
-        tail = amplitudes[(middles >= end - flat_span) & (middles <= end)]
         if tail.max() - tail.min() > band * size:
             where = "before the step at" if index == 0 else f"within {band * 100:g}% of the step at"
             raise MeasureError(f"{what}: envelope not settled {where} {steps[step - 1] * 1e9:g} ns, it moves "
