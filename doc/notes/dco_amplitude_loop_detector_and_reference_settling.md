@@ -1,0 +1,33 @@
+# dco_amplitude_loop: detector and reference still settling 20 ns after enable
+
+On the cell as it stood (3fd6981), the amplitude_loop bench gave no figure at any corner: the envelope still moved 29.7 mV (tt_1v20_27c), 11.7 mV (ss_1v08_85c), 4.65 mV (ss_1v08_m40c) and 30.1 mV (ff_1v32_m40c) in the 2 ns before amp_low steps at 22 ns, against 2% of the step. The startup bench gave no figure at both ss corners for the same reason. Probing the loop's nodes on the amplitude_loop bench (schematic, build/L/a0_*) showed three causes, none of them in the pair:
+
+1. The detector's hold pk carried two 5 uA sinks and the replica's hold rf one, on equal 96 fF caps. Both holds start near vdd - VGS and slew down after enable, pk twice as fast, so pk - rf read 30 to 130 mV low for the first 10 to 20 ns, the amplifier held `bias` on its floor and the core overshot to its supply limit (0.96 V at tt).
+2. The tank's common mode steps from 0 to about 0.55 V at enable. Through the coupling caps it took the detector and replica gates (da, db, dr) to 1.3 to 1.56 V, and their 21 kohm resistors then dumped that charge into vdet and vrep for several 1.2 ns time constants, so the set point (vrep - vdet) was 25% low at 5 ns.
+3. The beta multiplier itself settled over about 20 ns after the start-up's injection, with 1 um long mirrors whose gates carried about 0.2 pF on nb. In a run of the loop alone on a static tank (build/L/ref_*), nb fell from 0.576 V at 5 ns to 0.541 V at 25 ns at tt and from 0.582 V to 0.529 V at ss_1v08_m40c, and vrep, which is vdd less 5.3 kohm times that current, rose by 50 to 80 mV with it.
+
+With those, the amplifier (24 um inputs, 0.5 um long, DC gain about 10) followed a drifting common mode, and at ff the loop rang with an 8 to 10 ns period through the 3.4 kohm gate resistors of the pair (pole near 110 MHz).
+
+## Trials
+
+Amplitude_loop bench, schematic, one run a corner with `signoff sim`, folders build/L/vN/a_CORNER. "Step" is the settled change of the envelope at the 22 ns step and at the 36 ns step, "overshoot" the measure's overshoot_pct; where the 2% settling band of the measure refuses the run, the figure is read with a 10% band and marked (10%).
+
+| Variant | tt_1v20_27c | ff_1v32_m40c | ss_1v08_85c | ss_1v08_m40c |
+|---|---|---|---|---|
+| v0, the cell at 3fd6981 | not settled, 29.7 mV | not settled, 30.1 mV, rings | not settled, 11.7 mV | not settled, 4.65 mV |
+| v1, replica matched by doubling its followers and sinks on one hold each, holds emptied during the precharge, pair gate resistors 3.4 k to 1.2 k | not settled, 6.19 mV | not settled, 11 mV | not settled, 9.45 mV | no step (-0.85%) |
+| v3, as v1 but the replica a true double (two followers on 2 x 54 fF and two 21 k resistors in parallel, so its gate settles with the detectors'), and da, db and dr held on vdet and vrep by transmission gates during the precharge instead of emptying the holds | -6.9% / +6.0%, overshoot 6.0% (10%) | -5.9% / +5.0%, overshoot 34% (10%) | -4.4% / +3.5% (10%) | not settled, 15.3 mV |
+| v5, v3 with a 1 um long amplifier | rings | rings | creeps | creeps |
+| v8, v3 with the four sinks at 20 uA | -6.2% / +4.4% (10%), envelope 0.87 V | overshoot 11.8% (30%), envelope 0.92 V | -2.0% / +1.7% | not settled |
+| v10, v3 with the sinks at 10 uA and the amp_low divider at 0.80 of the set point | -8.6% / +7.5% (10%) | -7.0% / +5.9%, overshoot 12.8% (10%) | -4.3% / +3.3% (10%) | not settled, 8.74 mV |
+| v9, v10 with a 0.5 pF decoupling cap instead of 0.29 pF | as v10 | as v10 | as v10 | as v10 |
+| v11, v10 with the reference and its mirrors 0.5 um long | -6.7% / +7.0%, overshoot 0.4%, settled in 9.7 ns | -6.7% / +6.9%, overshoot 8.3%, settled in 9.6 ns | -2.9% / +2.8% (10%) | not settled, 11.1 mV |
+| v12, v11 with the beta multiplier at a ratio of 8 and 6.3 kohm | -7.0% / +7.4%, overshoot 0.4%, settled in 9.9 ns | -6.7% / +6.9%, overshoot 8.2%, settled in 9.6 ns | -3.3% / +3.0% (10%) | not settled, 10.4 mV |
+| v13, v12 with the bias floor raised (16 um replica diode, 48 um follower) | 1.55 mV before the step | -6.6% / +6.9%, overshoot 8.1% | -1.9% / +2.7%, envelope 0.64 V, the floor above the running bias | not settled, 6.64 mV |
+| v14, v12 with PMOS cascodes (gates on vss) in both amplifier legs | -7.2% / +7.6%, overshoot 0.4% | -6.8% / +6.9%, overshoot 8.9% | -3.1% / +2.8% (10%) | not settled, 9.24 mV |
+
+In the loop-alone run of v12 (build/L/ref12_*), nb settles within 1 mV by 5 ns at tt and within 3 mV by 8 ns at ss_1v08_m40c. The 0.5 pF decoupling cap (v9) moved nothing, so the bias node's own capacitance no longer sets the response; the 2.2 pF of the pair's coupling caps behind 1.2 kohm does.
+
+## What stays open at both ss corners
+
+At ss and 1.08 V the envelope with `bias` at its floor reaches only 0.70 V (85 C) and 0.78 V (-40 C), and the loop's set point sits at 0.68 to 0.69 V, so the amplitude there is limited by the supply more than by the pair's current. The loop then moves the amplitude by only 3% for its 10% step of set point (the measure asks for 3%), and at ss_1v08_m40c the envelope creeps from 0.78 V at 10 ns to 0.69 V at 30 ns, as `bias` climbs from the floor with an error of a few mV. A higher floor (v13) stops the creep only by taking the loop's control away at ss_1v08_85c, and a higher amplifier gain (v14) does not change the ss step, which the supply limits. The row amplitude_loop therefore stays pending at both ss corners.
