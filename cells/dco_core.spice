@@ -13,8 +13,8 @@ xrange tp tn band vdd vss dco_range_bank
 xcn1 g2 tp cap_cmim w=6.3u l=6.3u ; 60 ff from tp to xdig2's output, cancels the miller loss of xdig1
 xcn2 g1 tn cap_cmim w=6.3u l=6.3u ; matches xcn1
 
-* fixed tank trim, differential
-xctrim tp tn cap_cmim w=15.2u l=15.2u
+* fixed tank trim, differential, 329 ff: 18 ff less than before the loop's replica took 27 ff more from each tank node
+xctrim tp tn cap_cmim w=14.8u l=14.8u
 
 * estimated tank wiring, 20 fF a node
 cwp tp vss 20f
