@@ -13,7 +13,9 @@ vt0 t0 0 0
 ven ens 0 dc {vdd} pwl(0 0 2n 0 2.05n {vdd} 30n {vdd} 30.05n 0 40n 0 40.05n {vdd})
 ren ens en 100
 
-.tran 1p 70n
+* 2 ps steps: the start-up time reads 0.2% later than with 1 ps at tt and ss_1v08_m40c; benches
+* that measure a frequency keep 1 ps (doc/notes, "measure: the 1 ps time step reads the frequency about 0.1% low")
+.tran 2p 70n
 .control
 * quiescent state with enable high, before any swing
 op
@@ -27,7 +29,7 @@ destroy all
 
 save v(xdut.tp) v(xdut.tn) v(en) v(xdut.xcore.g1) v(xdut.xcore.g2) i(vdd) v(xdut.xcore.kick)
 + v(xdut.xcore.bias) v(xdut.xcore.gp1) v(xdut.xcore.gp2) v(xdut.xcore.xloop.pb) v(vdd)
-tran 1p 70n
+tran 2p 70n
 let tp = v(xdut.tp)
 let tn = v(xdut.tn)
 meas tran g1_off_v find v(xdut.xcore.g1) at=1.9n

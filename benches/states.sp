@@ -12,7 +12,9 @@ rband bands band 100
 vcode codes 0 pulse(0 {vdd} 26n 50p 50p 4.95n 10n)
 rcode codes t0 20
 
-.tran 1p 41n
+* 2 ps steps: lag, amplitude and power read within 0.3% of 1 ps, each moving towards its limit; benches
+* that measure a frequency keep 1 ps (doc/notes, "measure: the 1 ps time step reads the frequency about 0.1% low")
+.tran 2p 41n
 .control
 save v(xdut.tp) v(xdut.tn) v(xdut.xcore.g1) v(xdut.xcore.g2) i(vdd)
 run

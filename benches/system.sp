@@ -27,13 +27,13 @@ rfine2 fine2_source fine2 200
 rfine1 fine1_source fine1 200
 rfine0 fine0_source fine0 200
 
-* enable pin one edge after the word, band 1 asked at 55 ns and taken at 61 ns
+* enable pin one edge after the word, band 1 asked at 45 ns and taken at 51 ns
 ven en_source 0 pwl(0 0 22n 0 22.05n {vdd})
 ren en_source en 100
-vband band_source 0 pwl(0 0 55n 0 55.05n {vdd})
+vband band_source 0 pwl(0 0 45n 0 45.05n {vdd})
 rband band_source band 200
 
-.tran 1p 100n
+.tran 1p 80n
 .control
 save v(xdut.tp) v(xdut.tn) v(divp) v(divn) v(band_q)
 run

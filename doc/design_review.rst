@@ -177,3 +177,43 @@ The first circuit did not start at either slow corner and missed the lag and pus
      - high
      - The lag counts from the last intended crossing before the edge, with early edges allowed to a quarter period.
      - Measurement tests with lags of 10 and 50 ps in both orders, a follower of the wrong polarity (56.7 ps, fails the row) and a 5 ps early edge. Planted fault digitizer_footer_width, a footer drawn at 24 um, fails digitizer_lag on the states bench at every corner (23.2, 29.2, 28.1 and 21.1 ps at tt, ss_1v08_85c, ss_1v08_m40c and ff, ``signoff sim`` on a patched copy). At 12 um it stopped g1 switching at both ss corners, which gave no value and so no catch in CI's run.
+
+Third review: the amplitude loop's settling
+-------------------------------------------
+
+The reworked core missed startup at both ss corners and gave amplitude_loop no figure at any corner, because the envelope was still moving 20 ns after enable. Probing the loop's nodes on the amplitude_loop bench found three causes in the loop and one in the pair (doc/notes, "dco_amplitude_loop: detector and reference still settling 20 ns after enable", with every trial). Figures in this section come from the schematic of commit b256ab4, run with ``signoff sim`` one bench at one corner (build/corners and build/mismatch of 2026-12-25), unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by, and result
+   * - L1
+     - The detector's hold carried twice the replica's sink current on an equal cap, so after enable pk fell faster than rf and the loop read the amplitude 30 to 130 mV low for 10 to 20 ns.
+     - high
+     - The replica is a true double of one detector: two followers and two sinks on its hold, two coupling caps and two gate resistors, so rf slews and settles as pk does.
+     - Amplitude_loop bench, variants v1 to v3 of the note: the error before the first step fell from 29.7 to 2.7 mV at tt.
+   * - L2
+     - The tank's common-mode step at enable charged the detector and replica gates to 1.3 to 1.56 V, and their 21 kohm resistors then dragged vdet and vrep for several 1.2 ns time constants.
+     - high
+     - Transmission gates hold da, db and dr on vdet and vrep while ``pre`` is high, so the coupling caps charge to the common mode before the detector looks.
+     - As L1 (v3 of the note).
+   * - L3
+     - The beta multiplier settled over about 20 ns after its start-up injection, and vrep, which is vdd less 5.3 kohm times its current, moved 50 to 80 mV with it.
+     - high
+     - The reference and its mirrors are 0.5 um long, and the multiplier's ratio is 8 against 6.3 kohm.
+     - Loop alone on a static tank (build/L/ref12_*): nb within 1 mV by 5 ns at tt and within 3 mV by 8 ns at ss_1v08_m40c, against 35 and 53 mV of drift before.
+   * - L4
+     - The pair's 3.4 kohm gate resistors with the 0.34 pF coupling caps put a pole near 110 MHz into the loop, which rang at ff with an 8 to 10 ns period.
+     - medium
+     - 1.2 kohm gate resistors (pole near 300 MHz). The replica's larger coupling caps took about 18 fF from the tank, which the trim cap gives back (14.8 um).
+     - Row amplitude_loop at ff: overshoot 8.2% (v12 of the note). Rows cover_low and cover_high: COVER.
+   * - L5
+     - At ss and 1.08 V the envelope at full current reaches only 0.70 V (85 C) and 0.78 V (-40 C), against a set point of 0.68 to 0.69 V, so the supply limits the amplitude there, the loop moves it by only 3% for its step, and at ss_1v08_m40c it creeps down from 0.78 to 0.69 V over 20 ns.
+     - high
+     - Not fixed. A higher floor on ``bias`` took the control away at ss_1v08_85c (v13), PMOS cascodes in the amplifier changed nothing at ss (v14, v15), and a set point 12% lower took the amplitude at ss_1v08_m40c below its row (0.593 V, v16).
+     - Row amplitude_loop: AL. Pending at both ss corners.

@@ -25,9 +25,15 @@ Amplitude_loop bench, schematic, one run a corner with `signoff sim`, folders bu
 | v12, v11 with the beta multiplier at a ratio of 8 and 6.3 kohm | -7.0% / +7.4%, overshoot 0.4%, settled in 9.9 ns | -6.7% / +6.9%, overshoot 8.2%, settled in 9.6 ns | -3.3% / +3.0% (10%) | not settled, 10.4 mV |
 | v13, v12 with the bias floor raised (16 um replica diode, 48 um follower) | 1.55 mV before the step | -6.6% / +6.9%, overshoot 8.1% | -1.9% / +2.7%, envelope 0.64 V, the floor above the running bias | not settled, 6.64 mV |
 | v14, v12 with PMOS cascodes (gates on vss) in both amplifier legs | -7.2% / +7.6%, overshoot 0.4% | -6.8% / +6.9%, overshoot 8.9% | -3.1% / +2.8% (10%) | not settled, 9.24 mV |
+| v15, v14 with the amplifier's NMOS mirror 1 um long | -7.8% / +8.2%, overshoot 0.7% | -7.2% / +7.5%, overshoot 13.5% | -2.2% / +2.3% (10%) | not settled, 6.17 mV |
+| v16, v12 with the set point 12% lower (divider 10.5, 4.1 and 25.4 um) | -5.9% / +6.0%, overshoot 2.9% | overshoot 24.4% (10%) | 3.24 mV before the step | not settled, 17.1 mV |
 
 In the loop-alone run of v12 (build/L/ref12_*), nb settles within 1 mV by 5 ns at tt and within 3 mV by 8 ns at ss_1v08_m40c. The 0.5 pF decoupling cap (v9) moved nothing, so the bias node's own capacitance no longer sets the response; the 2.2 pF of the pair's coupling caps behind 1.2 kohm does.
 
+## Fix
+
+v12 is the cell: the replica a true double of one detector, the detector and replica gates held on their bias during the precharge, the beta multiplier and mirrors 0.5 um long with a ratio of 8, half-unit sinks, the amp_low divider at 0.80 of the set point, and 1.2 kohm gate resistors in dco_pair. Its larger replica coupling caps take about 18 fF more from the tank (each tank node now sees 54 fF into the replica's gate node, which the differential swing holds still), so the trim cap went from 15.2 to 14.8 um, which put cover_high back at 10.46 GHz at both ss corners (it had fallen to 10.349 GHz in the tuning runs of a design run of 50e7d40, whose folders were not kept).
+
 ## What stays open at both ss corners
 
-At ss and 1.08 V the envelope with `bias` at its floor reaches only 0.70 V (85 C) and 0.78 V (-40 C), and the loop's set point sits at 0.68 to 0.69 V, so the amplitude there is limited by the supply more than by the pair's current. The loop then moves the amplitude by only 3% for its 10% step of set point (the measure asks for 3%), and at ss_1v08_m40c the envelope creeps from 0.78 V at 10 ns to 0.69 V at 30 ns, as `bias` climbs from the floor with an error of a few mV. A higher floor (v13) stops the creep only by taking the loop's control away at ss_1v08_85c, and a higher amplifier gain (v14) does not change the ss step, which the supply limits. The row amplitude_loop therefore stays pending at both ss corners.
+At ss and 1.08 V the envelope with `bias` at its floor reaches only 0.70 V (85 C) and 0.78 V (-40 C), and the loop's set point sits at 0.68 to 0.69 V, so the amplitude there is limited by the supply more than by the pair's current. The loop then moves the amplitude by only 3% for its 10% step of set point (the measure asks for 3%), and at ss_1v08_m40c the envelope creeps from 0.78 V at 10 ns to 0.69 V at 30 ns, as `bias` climbs from the floor with an error of a few mV. A higher floor (v13) stops the creep only by taking the loop's control away at ss_1v08_85c, a higher amplifier gain (v14, v15) does not change the ss step, which the supply limits, and a lower set point (v16) takes the amplitude on the states bench at ss_1v08_m40c to 0.593 V, below its row of 0.6 V, with the lag there at 19.6 ps (build/L/v16/st_ss_1v08_m40c). The row amplitude_loop therefore stays pending at both ss corners.
