@@ -23,8 +23,8 @@ xpss nb run sx vdd sg13_lv_pmos w=2u l=0.13u ; tens of ua into nb, the reference
 xrtop vdd vrep vss rppd w=0.5u l=10u ; 5.3k, puts the replica gate near vdd - 0.35 v
 xpref vx vx vrep vrep sg13_lv_pmos w=32u l=0.5u ng=8 ; weak inversion, vsg falls with temperature as the detector's loss rises
 xnsink vx nb vss vss sg13_lv_nmos w=3u l=0.5u ng=3 ; three units for the diode and the divider
-xrd2 vrep vmid vss rppd w=0.5u l=11.6u ; with xrd3, 0.42 of vsg is the set point
-xrd3 vmid vdet vss rppd w=0.5u l=5u ; shorted by amp_low: 0.80 of the set point, about 7% less amplitude with the followers' own drop
+xrd2 vrep vmid vss rppd w=0.5u l=9.6u ; with xrd3, 0.42 of vsg is the set point
+xrd3 vmid vdet vss rppd w=0.5u l=7u ; shorted by amp_low: 0.70 of the set point, about 10% less amplitude with the followers' own drop
 xrd4 vdet vx vss rppd w=0.5u l=23.4u ; rest of the divider
 xmlow vmid amp_low vdet vss sg13_lv_nmos w=8u l=0.13u ng=4 ; about 150 ohm against the 2.1k it shorts
 xcdet vdd vdet cap_cmim w=6u l=6u ; 54 ff, keeps the detector bias quiet
