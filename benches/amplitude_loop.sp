@@ -1,4 +1,4 @@
-dco amplitude_loop: amp_low steps the set point down at 34 ns and back at 52 ns
+dco amplitude_loop: amp_low steps the set point down at 34 ns and back at 56 ns
 .include cells/dco_top.spice
 .include benches/ip_load.inc
 
@@ -13,8 +13,8 @@ vt0 t0 0 0
 ven ens 0 pwl(0 0 1n 0 1.05n {vdd})
 ren ens en 100
 
-* amp_low from a kit inverter, its input falling at 34 ns and rising at 52 ns
-vstep steps 0 pwl(0 {vdd} 34n {vdd} 34.05n 0 52n 0 52.05n {vdd})
+* amp_low from a kit inverter, its input falling at 34 ns and rising at 56 ns
+vstep steps 0 pwl(0 {vdd} 34n {vdd} 34.05n 0 56n 0 56.05n {vdd})
 rstep steps step_in 200
 cstep step_in 0 2f
 xstep amp_low step_in vdd 0 sg13g2_inv_1
@@ -22,7 +22,7 @@ cwamp amp_low 0 5f
 
 * 2 ps steps: the overshoot reads 0.42% against 0.40% with 1 ps at tt; benches
 * that measure a frequency keep 1 ps (doc/notes, "measure: the 1 ps time step reads the frequency about 0.1% low")
-.tran 2p 70n
+.tran 2p 78n
 .control
 save v(xdut.tp) v(xdut.tn) v(amp_low)
 run

@@ -23,10 +23,13 @@ xpss nb run sx vdd sg13_lv_pmos w=2u l=0.13u ; tens of ua into nb, the reference
 xrtop vdd vrep vss rppd w=0.5u l=10u ; 5.3k, puts the replica gate near vdd - 0.35 v
 xpref vx vx vrep vrep sg13_lv_pmos w=32u l=0.5u ng=8 ; weak inversion, vsg falls with temperature as the detector's loss rises
 xnsink vx nb vss vss sg13_lv_nmos w=3u l=0.5u ng=3 ; three units for the diode and the divider
-xrd2 vrep vmid vss rppd w=0.5u l=9.6u ; with xrd3, 0.42 of vsg is the set point
-xrd3 vmid vdet vss rppd w=0.5u l=7u ; shorted by amp_low: 0.70 of the set point, about 10% less amplitude with the followers' own drop
+xrd2 vrep vmid vss rppd w=0.5u l=12.2u ; with xrd3, 0.42 of vsg is the set point
+xrd3 vmid vdet vss rppd w=0.5u l=4.4u ; shorted by amp_low: 0.82 of the set point, about 10% less amplitude with the followers' own drop
 xrd4 vdet vx vss rppd w=0.5u l=23.4u ; rest of the divider
-xmlow vmid amp_low vdet vss sg13_lv_nmos w=8u l=0.13u ng=4 ; about 150 ohm against the 2.1k it shorts
+xmlow vmid amp_low vdet vss sg13_lv_nmos w=8u l=0.13u ng=4 ; about 150 ohm against the 2.3k it shorts, where vdet leaves it gate drive
+xmlowp vmid amp_low_b vdet vmid sg13_lv_pmos w=32u l=0.13u ng=16 ; with xmlow a transmission gate: at ss and -40 c vdet sits too near vdd for the nmos alone
+xnalb amp_low_b amp_low vss vss sg13_lv_nmos w=0.5u l=0.13u ; minimum logic
+xpalb amp_low_b amp_low vdd vdd sg13_lv_pmos w=1u l=0.13u ; minimum logic
 xcdet vdd vdet cap_cmim w=6u l=6u ; 54 ff, keeps the detector bias quiet
 xcrep vdd vrep cap_cmim w=6u l=6u ; matches xcdet
 

@@ -181,7 +181,7 @@ The first circuit did not start at either slow corner and missed the lag and pus
 Third review: the amplitude loop's settling
 -------------------------------------------
 
-The reworked core missed startup at both ss corners and gave amplitude_loop no figure at any corner, because the envelope was still moving 20 ns after enable. Probing the loop's nodes on the amplitude_loop bench found three causes in the loop and one in the pair (doc/notes, "dco_amplitude_loop: detector and reference still settling 20 ns after enable", with every trial). Figures in this section come from the schematic of commit b256ab4, run with ``signoff sim`` one bench at one corner (build/corners and build/mismatch of 2026-12-25), unless the row names another run.
+The reworked core missed startup at both ss corners and gave amplitude_loop no figure at any corner, because the envelope was still moving 20 ns after enable. Probing the loop's nodes on the amplitude_loop bench found three causes in the loop and one in the pair (doc/notes, "dco_amplitude_loop: detector and reference still settling 20 ns after enable", with every trial). Figures in this section come from the schematic of commit b256ab4, run with ``signoff sim`` one bench at one corner (build/corners and build/mismatch of 2026-12-25), unless the row names another run; the README's results table holds CI's figures for the last commit.
 
 .. list-table::
    :header-rows: 1
@@ -211,9 +211,24 @@ The reworked core missed startup at both ss corners and gave amplitude_loop no f
      - The pair's 3.4 kohm gate resistors with the 0.34 pF coupling caps put a pole near 110 MHz into the loop, which rang at ff with an 8 to 10 ns period.
      - medium
      - 1.2 kohm gate resistors (pole near 300 MHz). The replica's larger coupling caps took about 18 fF from the tank, which the trim cap gives back (14.8 um).
-     - Row amplitude_loop at ff: overshoot 8.2% (v12 of the note). Rows cover_low and cover_high: COVER.
+     - Row amplitude_loop at ff: overshoot 8.2% (v12 of the note). Rows cover_low and cover_high: 9.378 GHz at worst (ff) and 10.46 GHz at worst (both ss corners), met; before the trim cap was changed, cover_high was 10.349 GHz at both ss corners.
    * - L5
      - At ss and 1.08 V the envelope at full current reaches only 0.70 V (85 C) and 0.78 V (-40 C), against a set point of 0.68 to 0.69 V, so the supply limits the amplitude there, the loop moves it by only 3% for its step, and at ss_1v08_m40c it creeps down from 0.78 to 0.69 V over 20 ns.
      - high
      - Not fixed. A higher floor on ``bias`` took the control away at ss_1v08_85c (v13), PMOS cascodes in the amplifier changed nothing at ss (v14, v15), and a set point 12% lower took the amplitude at ss_1v08_m40c below its row (0.593 V, v16).
-     - Row amplitude_loop: AL. Pending at both ss corners.
+     - Row amplitude_loop: 0.40% at tt and 8.39% at ff (met); no value at both ss corners, where the envelope moved by only 3% for the step (see L6 for the switch that caused part of this). Rows startup (4.47, 7.50, 6.98 and 1.19 ns) and pushing (161, 134, 83 and 165 MHz/V at tt, ss_1v08_85c, ss_1v08_m40c and ff) are met at every corner.
+   * - L6
+     - amp_low's switch, one NMOS with its gate at vdd across xrd3, sat near its threshold because vdet lies only 0.45 to 0.5 V below vdd: at ss and -40 C it did not close at all (a step of 1.2% at the crossing ss_1v32_m40c, make crossings) and elsewhere only partly, so the set point did not fall by the 10% the architecture asks for.
+     - high
+     - A transmission gate (32 um PMOS on amp_low's complement beside the 8 um NMOS), the divider at 0.82 of the set point, and the amplitude_loop bench stepping at 34 and 56 ns (78 ns), because the loop settles within 2% in 12 to 18 ns.
+     - Row amplitude_loop (build/L/v20, 2 ps steps): 0.50% at tt, 0.55% at ss_1v08_m40c and 0.20% at ff with steps of 9.6 to 12.5% (met); at ss_1v08_85c steps of 7.6% that still move 1.8 mV in the last 2 ns against about 1.0 mV (pending). At the crossing ss_1v32_m40c, 3.9%.
+   * - L7
+     - With the reworked loop, the operating point with enable low needs ngspice's transient fallback at ss_1v08_m40c, and at 115d89e it had none at the crossing ss_1v32_m40c.
+     - medium
+     - Not isolated: the mixed cells that were tried each needed the fallback (doc/notes, as L1). The final cell finds the point at ss_1v32_m40c by gmin stepping again.
+     - ``op`` on the amplitude_loop bench (build/L/opx): gmin stepping at tt and ss_1v32_m40c, the transient fallback at ss_1v08_m40c, after which the runs give their figures.
+   * - L8
+     - CI's ``signoff run`` took 2,144 s on 8 cores at the last landing, against the 30 minutes asked for.
+     - medium
+     - The envelope benches (states, startup, amplitude_loop) run at 2 ps steps, which moves the lag, amplitude, power and start-up time by at most 0.3% and the overshoot at tt from 0.40 to 0.42%, each towards its limit; the system run is 80 ns with the band switch at 51 ns; the benches with rows are listed longest first. The benches that measure a frequency (tuning, pushing, system, noise) keep 1 ps: at 2 ps every frequency reads 0.33 to 0.41% lower and the pushing moved by up to 19 MHz/V in either direction (doc/notes, "measure: the 1 ps time step reads the frequency about 0.1% low").
+     - README, "CPU time", from CI's run.

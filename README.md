@@ -2,7 +2,7 @@
 
 pistontank is a 10 GHz digitally controlled LC oscillator for an X-band FMCW radar chip on IHP SG13G2. The core is a tailless complementary cross-coupled pair whose PMOS sources are fed through two switched top transistors, each gated by a one-inverter digitizer from the opposite tank phase, so that one top is always on in triode. A 15-unit thermometer varactor bank and a one-bit range bank tune the tank, a CML buffer and divide-by-2 deliver divp and divn at half the tank frequency, and a small SystemVerilog controller on the 100 MHz reference registers the tuning word, decodes it to thermometer code and holds the bank still for three edges after enable rises. Everything runs from one 1.2 V rail (1.08 to 1.32 V).
 
-The NMOS pair is cross-coupled at DC, so the tank's common mode is its VGS. The PMOS pair's gates are coupled from the opposite tank node through cap_cmim and biased from `bias`, which dco_amplitude_loop drives from a peak detector referred to the common mode, so the amplitude does not follow the supply. Each digitizer is an inverter whose two gates are coupled from its tank node and biased from constant-current replicas, and a 60 fF cap_cmim from each tank node to the opposite digitizer's output cancels the real part of the digitizers' Miller current. At enable, dco_startup holds tn low, precharges the gates and `bias`, keeps both tops off, releases the kick when a level detector sees `bias` near vss, and holds the gates on a low impedance for about 2 ns after the release. amp_low, a static input tied low in use, lowers the loop's set point by 10%.
+The NMOS pair is cross-coupled at DC, so the tank's common mode is its VGS. The PMOS pair's gates are coupled from the opposite tank node through cap_cmim and biased from `bias`, which dco_amplitude_loop drives from a peak detector referred to the common mode, so the amplitude does not follow the supply. Its replica detector is a double of one peak detector, the detector gates are held on their bias while the core precharges, and its beta multiplier has short mirrors, so at tt and ff the loop settles within about 10 ns of enable and of a step of its set point. Each digitizer is an inverter whose two gates are coupled from its tank node and biased from constant-current replicas, and a 60 fF cap_cmim from each tank node to the opposite digitizer's output cancels the real part of the digitizers' Miller current. At enable, dco_startup holds tn low, precharges the gates and `bias`, keeps both tops off, releases the kick when a level detector sees `bias` near vss, and holds the gates on a low impedance for about 2 ns after the release. amp_low, a static input tied low in use, lowers the loop's set point so that the amplitude falls by about 10%.
 
 ```
  clk, rst_n, band, fine[3:0]            enable (pin)      amp_low (tied low)
@@ -56,9 +56,24 @@ Every figure is from the schematic of commit 3fd6981, in CI's `signoff run` on a
 | flow_hold | at least 0 ns | not run |  |  |  | not built |
 | flow_route | at most 0 | not run |  |  |  | not built |
 
-The states bench draws 32.9 mW at ff_1v32_m40c, where no row bounds the power. The planted fault digitizer_footer_width (tests/faults), a digitizer footer drawn at 24 um where 120 um is meant, must fail digitizer_lag at every corner (see CPU time for its runs). `make pushing-split` splits the pushing by supply group (doc/notes, "dco_core: pushing split by supply group"), and `make crossings` was not run on the reworked core.
+The states bench draws 32.9 mW at ff_1v32_m40c, where no row bounds the power. The planted fault digitizer_footer_width (tests/faults), a digitizer footer drawn at 24 um where 120 um is meant, must fail digitizer_lag at every corner (see CPU time for its runs). `make pushing-split` splits the pushing by supply group (doc/notes, "dco_core: pushing split by supply group"); it was run on the loop of 3fd6981 and not again on the loop as it is now.
 
 Every row that is not met, and every part that is not built yet (the drawn core, the model, the logic bench, the OpenROAD flow, three of the planted faults, the crossings and the datasheet), stands in `signoff/pending` with its figure and reason. The design review, with a run for each finding, is in `doc/design_review.rst`, and each design failure met so far has a note in `doc/notes/`.
+
+## Corner crossings
+
+`make crossings` ran each block's shortest bench once at the crossings that the locked corners leave out: ss at -40 C and 1.32 V, ff at 85 C and 1.08 V, ss transistors with res and cap at bcs (85 C, 1.08 V), and ff transistors with res and cap at wcs (-40 C, 1.32 V). The table gives the main figures of each run, from the schematic: the digitizer, varactor, cml, ctrl and startup runs are `make crossings` of commit 115d89e (build/crossings), and the amplitude_loop runs are `signoff sim` on the same crossings with the cell and bench as committed (build/L/v20). None of these benches has a row at the crossings; the startup row's limit is 20 ns and the digitizer row's 20 ps.
+
+| Bench | ss_1v32_m40c | ff_1v08_85c | ss_1v08_85c_bcs | ff_1v32_m40c_wcs |
+|---|---|---|---|---|
+| digitizer | lag 16.5 ps, 5.45 mW | lag 15.2 ps, 4.51 mW | lag 18.6 ps, 3.2 mW | lag 14.9 ps, 7.21 mW |
+| varactor | bank on 574 fF, off 255 fF, Q on 20.1 | bank on 567 fF, off 260 fF, Q on 20.2 | bank on 539 fF, off 248 fF, Q on 20.9 | bank on 605 fF, off 265 fF, Q on 19.3 |
+| cml | ratio 0.500012, 0.500002 at 10.75 GHz, clock VDS min 0.241 V | ratio 0.5, 0.500004 at 10.75 GHz, clock VDS min 0.243 V | ratio 0.50001, 0.500004 at 10.75 GHz, clock VDS min 0.219 V | ratio 0.500007, 0.500005 at 10.75 GHz, clock VDS min 0.245 V |
+| ctrl | reset 0, hold 0, follow 0 errors, rise 82 ps | reset 0, hold 0, follow 0 errors, rise 83.1 ps | reset 0, hold 0, follow 0 errors, rise 114 ps | reset 0, hold 0, follow 0 errors, rise 65.4 ps |
+| startup | 2.84 ns, second 2.62 ns, off 0.232 mA | 4.18 ns, second 4.16 ns, off 0.164 mA | 5.83 ns, second 5.78 ns, off 0.158 mA | 1.32 ns, second 1.29 ns, off 0.243 mA |
+| amplitude_loop | overshoot 3.9% | overshoot 0.48% | overshoot 0.87% | overshoot 0.61% |
+
+At 115d89e the amplitude_loop bench failed everywhere at the crossings: at ss_1v32_m40c ngspice found no operating point with enable low, and at the other three the envelope still moved before the first step or moved by less than 3%. Mending amp_low's switch (doc/notes, "dco_amplitude_loop: detector and reference still settling 20 ns after enable") fixed both, and the row's limit of 20% is met at all four crossings; the operating point at the locked corner ss_1v08_m40c still needs ngspice's transient fallback.
 
 ## Running it
 
@@ -98,12 +113,12 @@ The project needs these tools, which come with the machine and are not installed
 | Bench | Run | Figures |
 |---|---|---|
 | tuning | enable, 20 ns, then all 32 states, each measured over 1.25 ns after a 1.0 ns wait for the amplitude loop | f_min_ghz, f_max_ghz, overlap_steps, step_min_mhz, step_max_mhz |
-| states | enable, 20 ns, then band and code at 0 and 15, 5 ns each | lag_max_ps, vdiff_min_v, power_mw |
+| states | enable, 20 ns, then band and code at 0 and 15, 5 ns each, at 2 ps steps | lag_max_ps, vdiff_min_v, power_mw |
 | pushing | the four extreme states at 1.14, 1.20 and 1.26 V | push_max_mhz_per_v (largest slope between adjacent supply points) |
-| startup | enable from the pin at 2 ns, off at 30 ns, on again at 40 ns, code 8, low band | startup_ns, second start, swing and current with enable low, DC of g1 and g2 |
+| startup | enable from the pin at 2 ns, off at 30 ns, on again at 40 ns, code 8, low band, at 2 ps steps | startup_ns, second start, swing and current with enable low, DC of g1 and g2 |
 | noise | AC of the loaded tank and .noise of the core | pn_1mhz_dbc (Leeson estimate, no flicker corner) |
-| system | the whole IP under dco_ctrl in d_cosim, band 0 then band 1, 100 ns | range_shift_pct on the divider output, which must run at half the tank frequency |
-| amplitude_loop | code 8, low band, amp_low raised at 22 ns and lowered at 36 ns through a kit inverter | overshoot_pct (the worse of both steps, relative to the step), settled amplitudes and 2% settling times |
+| system | the whole IP under dco_ctrl in d_cosim, enable at 22 ns, band 1 taken at 51 ns, 80 ns, windows 34 to 50 ns and 62 to 80 ns | range_shift_pct on the divider output, which must run at half the tank frequency |
+| amplitude_loop | code 8, low band, amp_low raised at 22 ns and lowered at 36 ns through a kit inverter, at 2 ps steps | overshoot_pct (the worse of both steps, relative to the step), settled amplitudes and 2% settling times |
 | digitizer | one digitizer from a 10.75 GHz sine of 0.33 V peak through 30 ohm into one top's gate, then its release from kick | lag, power, release shift, current with en low (no row) |
 | varactor | the fine bank in both states under a tank-like swing at 1.14, 1.20 and 1.26 V | capacitance and Q a node (no row) |
 | cml | bias, buffer and divider from a tank-like sine at 10, 9.3 and 10.75 GHz | ratio, swings, currents, headroom (no row) |

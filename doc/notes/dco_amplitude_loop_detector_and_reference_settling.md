@@ -27,13 +27,40 @@ Amplitude_loop bench, schematic, one run a corner with `signoff sim`, folders bu
 | v14, v12 with PMOS cascodes (gates on vss) in both amplifier legs | -7.2% / +7.6%, overshoot 0.4% | -6.8% / +6.9%, overshoot 8.9% | -3.1% / +2.8% (10%) | not settled, 9.24 mV |
 | v15, v14 with the amplifier's NMOS mirror 1 um long | -7.8% / +8.2%, overshoot 0.7% | -7.2% / +7.5%, overshoot 13.5% | -2.2% / +2.3% (10%) | not settled, 6.17 mV |
 | v16, v12 with the set point 12% lower (divider 10.5, 4.1 and 25.4 um) | -5.9% / +6.0%, overshoot 2.9% | overshoot 24.4% (10%) | 3.24 mV before the step | not settled, 17.1 mV |
+| v17, v12 with the amp_low divider at 0.70 of the set point (9.6 and 7 um), 2 ps steps | | -9.7% / +10.4%, overshoot 4.0% | -5.1% / +4.6% (10%), 2.75 mV before 36 ns | |
+| v17 on the bench with the steps at 34 and 52 ns (70 ns), 2 ps steps | -10.6% / +11.6%, overshoot 0.3%, settled in 8.7 and 12.9 ns | -9.5% / +10.5%, overshoot 4.2% | -5.6% / +5.6% (10%), 0.98 mV before 52 ns against 0.77 mV | -0.5% / +0.5% |
 
 In the loop-alone run of v12 (build/L/ref12_*), nb settles within 1 mV by 5 ns at tt and within 3 mV by 8 ns at ss_1v08_m40c. The 0.5 pF decoupling cap (v9) moved nothing, so the bias node's own capacitance no longer sets the response; the 2.2 pF of the pair's coupling caps behind 1.2 kohm does.
 
 ## Fix
 
-v12 is the cell: the replica a true double of one detector, the detector and replica gates held on their bias during the precharge, the beta multiplier and mirrors 0.5 um long with a ratio of 8, half-unit sinks, the amp_low divider at 0.80 of the set point, and 1.2 kohm gate resistors in dco_pair. Its larger replica coupling caps take about 18 fF more from the tank (each tank node now sees 54 fF into the replica's gate node, which the differential swing holds still), so the trim cap went from 15.2 to 14.8 um, which put cover_high back at 10.46 GHz at both ss corners (it had fallen to 10.349 GHz in the tuning runs of a design run of 50e7d40, whose folders were not kept).
+v12 is the cell, with v17's amp_low divider, so that amp_low lowers the amplitude by about 10% as the architecture asks, and the amplitude_loop bench steps at 34 and 52 ns, because at tt the step back up takes 12.9 ns to settle within 2%: the replica a true double of one detector, the detector and replica gates held on their bias during the precharge, the beta multiplier and mirrors 0.5 um long with a ratio of 8, half-unit sinks, the amp_low divider at 0.80 of the set point, and 1.2 kohm gate resistors in dco_pair. Its larger replica coupling caps take about 18 fF more from the tank (each tank node now sees 54 fF into the replica's gate node, which the differential swing holds still), so the trim cap went from 15.2 to 14.8 um, which put cover_high back at 10.46 GHz at both ss corners (it had fallen to 10.349 GHz in the tuning runs of a design run of 50e7d40, whose folders were not kept).
 
-## What stays open at both ss corners
+## What stayed open at both ss corners, before amp_low's switch was mended
 
-At ss and 1.08 V the envelope with `bias` at its floor reaches only 0.70 V (85 C) and 0.78 V (-40 C), and the loop's set point sits at 0.68 to 0.69 V, so the amplitude there is limited by the supply more than by the pair's current. The loop then moves the amplitude by only 3% for its 10% step of set point (the measure asks for 3%), and at ss_1v08_m40c the envelope creeps from 0.78 V at 10 ns to 0.69 V at 30 ns, as `bias` climbs from the floor with an error of a few mV. A higher floor (v13) stops the creep only by taking the loop's control away at ss_1v08_85c, a higher amplifier gain (v14, v15) does not change the ss step, which the supply limits, and a lower set point (v16) takes the amplitude on the states bench at ss_1v08_m40c to 0.593 V, below its row of 0.6 V, with the lag there at 19.6 ps (build/L/v16/st_ss_1v08_m40c). The row amplitude_loop therefore stays pending at both ss corners.
+At ss and 1.08 V the envelope with `bias` at its floor reaches only 0.70 V (85 C) and 0.78 V (-40 C), and the loop's set point sits at 0.68 to 0.69 V, so the amplitude there is limited by the supply more than by the pair's current. The loop then moves the amplitude by only 3% for its 10% step of set point (the measure asks for 3%), and at ss_1v08_m40c the envelope creeps from 0.78 V at 10 ns to 0.69 V at 30 ns, as `bias` climbs from the floor with an error of a few mV. A higher floor (v13) stops the creep only by taking the loop's control away at ss_1v08_85c, a higher amplifier gain (v14, v15) does not change the ss step, which the supply limits, and a lower set point (v16) takes the amplitude on the states bench at ss_1v08_m40c to 0.593 V, below its row of 0.6 V, with the lag there at 19.6 ps (build/L/v16/st_ss_1v08_m40c). Part of this small step was amp_low's switch, which did not close at ss (next section); with it mended, ss_1v08_m40c is met and ss_1v08_85c stays pending.
+
+## Operating point with enable low
+
+Every bench starts from the operating point with enable low, and the new cell makes it harder to find. With an `op` alone on the amplitude_loop bench (build/L/opx), dynamic gmin stepping succeeds at tt, ss_1v08_85c and ff, but at ss_1v08_m40c gmin and source stepping fail and ngspice falls back to its transient operating point, which succeeds (the design runs there then give their figures). At the crossing ss_1v32_m40c the fallback failed too on the cell of 115d89e (make crossings), while the cell of ab7f755 found the same point by dynamic gmin stepping (build/L/xold); the final cell, with the amp_low transmission gate, finds it there by dynamic gmin stepping again (build/L/opx/fin_x), and still needs the fallback at ss_1v08_m40c (build/L/opx/fin_c). Three mixed cells at ss_1v32_m40c all needed the fallback and all found the point with it: the new cell without the detector holds, the new cell with the old reference, and the old cell with the new reference. So neither change alone is the cause, and the cause was not isolated.
+
+## amp_low's switch did not conduct at ss and -40 C
+
+make crossings showed amp_low moving the envelope by only 1.2% at ss transistors, 1.32 V and -40 C (build/crossings_al), where the supply does not limit the swing. The switch that shorts xrd3 was one NMOS with its gate at vdd, and vdet sits about 0.45 to 0.5 V below vdd, so at ss and -40 C its VGS stays near the threshold: the switch never closed there, and at the other corners it closed only partly, which is why the 0.80 and 0.70 dividers gave 7% and 10% at tt. It is now a transmission gate (a 32 um PMOS on amp_low's complement beside the 8 um NMOS), and the divider steps to 0.82 of the set point (12.2 and 4.4 um):
+
+| Bench steps | tt_1v20_27c | ff_1v32_m40c | ss_1v08_85c | ss_1v08_m40c | ss_1v32_m40c (crossing) |
+|---|---|---|---|---|---|
+| 0.70 divider, transmission gate, steps at 34 and 52 ns (build/L/v18) | -17.2% / +20.0% | -16.6% / +19.5% | -15.8% / +17.2% (10%) | -20.9% / +25.2% (10%) | rings between 0.59 and 0.70 V after the step |
+| 0.82 divider, transmission gate, steps at 34 and 52 ns (build/L/v19) | -9.4% / +9.8%, 1.87 mV in the last 2 ns | -9.5% / +10.2%, overshoot 0.6% | -6.8% / +6.1% (10%) | -11.3% / +11.7%, 1.98 mV in the last 2 ns | -11.9% / +12.8%, 2.32 mV in the last 2 ns |
+
+With the switch closing, the loop settles within 2% in 12 to 18 ns, so the bench now steps at 34 and 56 ns (78 ns run, build/L/v20):
+
+| Corner | Steps | Overshoot | Settling within 2% |
+|---|---|---|---|
+| tt_1v20_27c | -9.7% / +10.5% | 0.50% | 17.8 and 18.4 ns |
+| ff_1v32_m40c | -9.6% / +10.6% | 0.20% | 16.1 and 16.4 ns |
+| ss_1v08_m40c | -11.5% / +12.5% | 0.55% | 17.1 and 18.4 ns |
+| ss_1v32_m40c (crossing) | -11.5% / +12.6% | 3.9% | 18.6 and 16.9 ns |
+| ss_1v08_85c | -7.6% / +7.8% (10% band) | 1.6% | still 1.8 mV in the last 2 ns, against about 1.0 mV |
+
+So ss_1v08_m40c is met after all, and ss_1v08_85c, where the supply limits the amplitude, stays open.
