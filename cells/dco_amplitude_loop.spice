@@ -82,6 +82,10 @@ xpcfl cfl pre vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; off during the precharge
 
 * off: bias at vdd, pair gates off
 xmoff bias en vdd vdd sg13_lv_pmos w=2u l=0.13u ; charges bias and the pair's gates within the off time
+xnpkoff pk en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ; holds the detector's hold at vss when off, so no node floats at the operating point
+xnrfoff rf en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ; matches xnpkoff
+xptoff tail en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; holds the amplifier's tail at vdd when off
+xnsxoff sx en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ; holds the start-up injector's source at vss when off
 
 * estimated wire loads
 cw1 vx vss 3f

@@ -181,7 +181,7 @@ The first circuit did not start at either slow corner and missed the lag and pus
 Third review: the amplitude loop's settling
 -------------------------------------------
 
-The reworked core missed startup at both ss corners and gave amplitude_loop no figure at any corner, because the envelope was still moving 20 ns after enable. Probing the loop's nodes on the amplitude_loop bench found three causes in the loop and one in the pair (doc/notes, "dco_amplitude_loop: detector and reference still settling 20 ns after enable", with every trial). Figures in this section come from the schematic of commit b256ab4, run with ``signoff sim`` one bench at one corner (build/corners and build/mismatch of 2026-12-25), unless the row names another run; the README's results table holds CI's figures for the last commit.
+The reworked core missed startup at both ss corners and gave amplitude_loop no figure at any corner, because the envelope was still moving 20 ns after enable. Probing the loop's nodes on the amplitude_loop bench found three causes in the loop and one in the pair (doc/notes, "dco_amplitude_loop: detector and reference still settling 20 ns after enable", with every trial). Figures in this section come from the schematic of commit b256ab4, run with ``signoff sim`` one bench at one corner (build/corners and build/mismatch of 2026-12-25), unless the row names another run; the README's results table holds the figures of CI's run of commit b5c6de2.
 
 .. list-table::
    :header-rows: 1
@@ -223,10 +223,10 @@ The reworked core missed startup at both ss corners and gave amplitude_loop no f
      - A transmission gate (32 um PMOS on amp_low's complement beside the 8 um NMOS), the divider at 0.82 of the set point, and the amplitude_loop bench stepping at 34 and 56 ns (78 ns), because the loop settles within 2% in 12 to 18 ns.
      - Row amplitude_loop (build/L/v20, 2 ps steps): 0.50% at tt, 0.55% at ss_1v08_m40c and 0.20% at ff with steps of 9.6 to 12.5% (met); at ss_1v08_85c steps of 7.6% that still move 1.8 mV in the last 2 ns against about 1.0 mV (pending). At the crossing ss_1v32_m40c, 3.9%.
    * - L7
-     - With the reworked loop, the operating point with enable low needs ngspice's transient fallback at ss_1v08_m40c, and at 115d89e it had none at the crossing ss_1v32_m40c.
-     - medium
-     - Not isolated: the mixed cells that were tried each needed the fallback (doc/notes, as L1). The final cell finds the point at ss_1v32_m40c by gmin stepping again.
-     - ``op`` on the amplitude_loop bench (build/L/opx): gmin stepping at tt and ss_1v32_m40c, the transient fallback at ss_1v08_m40c, after which the runs give their figures.
+     - With the reworked loop, the operating point with enable low needed ngspice's transient fallback at ss_1v08_m40c, had none at the crossing ss_1v32_m40c at 115d89e, and had none for the pushing bench at ss_1v08_m40c and 1.26 V in CI's run of b5c6de2, so pushing had no value there.
+     - high
+     - Four nodes of the loop had no DC path but leakage with enable low (the detector's and the replica's holds, the amplifier's tail and the start-up injector's source). Each has a 0.5 um switch to a rail while enable is low.
+     - ``op`` on the benches (build/op2): dynamic gmin stepping at every locked corner, at ss_1v32_m40c, and at ss and -40 C at 1.14, 1.20 and 1.26 V. Pushing at ss_1v08_m40c after the fix: 71.48 MHz/V (met, ``signoff sim``, build/op2/push_ssm40).
    * - L8
      - CI's ``signoff run`` took 2,144 s on 8 cores at the last landing, against the 30 minutes asked for.
      - medium

@@ -29,26 +29,26 @@ The NMOS pair is cross-coupled at DC, so the tank's common mode is its VGS. The 
 
 ## Results
 
-Every figure is from the schematic of commit 3fd6981, in CI's `signoff run` on a clean clone (`bash .ci/run` with an empty HOME, 2026-12-25), and the table was printed by `python3 benches/results_table.py --signoff build/signoff/dco` in that clone. The mismatch rows are the worst of the ten fixed-seed samples at typical. "no value" means that the bench's measurement refused the run, and the reason stands in `signoff/pending`. The layout is not drawn yet, so no figure comes from an extracted netlist.
+Every figure is from the schematic of commit b5c6de2, in CI's `signoff run` on a clean clone (`bash .ci/run` with an empty HOME and a copy of shared beside it, 2026-12-25), printed by `python3 benches/results_table.py --signoff build/signoff/dco` in that clone. The mismatch rows are the worst of the ten fixed-seed samples at typical. "no value" means that the bench's measurement or ngspice refused the run; its reason stands below and, where it is still open, in `signoff/pending`. The layout is not drawn yet, so no figure comes from an extracted netlist.
 
 | Row | Limit | tt_1v20_27c | ss_1v08_85c | ss_1v08_m40c | ff_1v32_m40c | Status |
 |---|---|---|---|---|---|---|
-| cover_low | at most 9.6 GHz | 9.248 | 9.084 | 9.063 | 9.396 | met |
-| cover_high | at least 10.4 GHz | 10.63 | 10.45 | 10.45 | 10.79 | met |
-| range_overlap | at least 1 steps | 3.449 | 1.878 | 2.013 | 4.788 | met |
-| fine_monotonic | at least 0 MHz | 41.06 | 41.59 | 42.7 | 39.29 | met |
-| fine_step | at most 90 MHz | 64.44 | 57.87 | 59.31 | 83.71 | met |
-| fine_monotonic_mismatch | at least 0 MHz | 38.39 (worst of 10) |  |  |  | met |
-| fine_step_mismatch | at most 90 MHz | 66.64 (worst of 10) |  |  |  | met |
-| digitizer_lag | at most 20 ps | 16.17 | 18.69 | 18.73 | 14.41 | met |
-| pushing | at most 250 MHz/V | 134.3 | 43.21 | 364.2 | 93.64 | missed |
-| startup | at most 20 ns | 2.793 | no value | no value | 1.125 | missed |
-| amplitude | at least 0.6 V | 0.7188 | 0.6613 | 0.6579 | 0.6873 | met |
-| amplitude_loop | at most 20 % | no value | no value | no value | no value | missed |
-| power | at most 24 mW | 22.73 |  |  |  | met |
-| phase_noise | at most -100 dBc/Hz | -111.9 |  |  |  | met (stretch) |
-| function_tt | at least 3 % | 6.334 |  |  |  | met |
-| function | at least 3 % | 6.334 | 6.841 | 6.849 | 5.849 | met |
+| cover_low | at most 9.6 GHz | 9.247 | 9.102 | 9.083 | 9.378 | met |
+| cover_high | at least 10.4 GHz | 10.62 | 10.46 | 10.46 | 10.76 | met |
+| range_overlap | at least 1 steps | 3.134 | 1.868 | 2.04 | 3.71 | met |
+| fine_monotonic | at least 0 MHz | 41.02 | 39.57 | 40.99 | 43.45 | met |
+| fine_step | at most 90 MHz | 62.23 | 57.7 | 59.53 | 74.29 | met |
+| fine_monotonic_mismatch | at least 0 MHz | 40.43 (worst of 10) |  |  |  | met |
+| fine_step_mismatch | at most 90 MHz | 62.56 (worst of 10) |  |  |  | met |
+| digitizer_lag | at most 20 ps | 15.99 | 19.04 | 18.49 | 12.94 | met |
+| pushing | at most 250 MHz/V | 163 | 135 | no value in this run; 71.48 after the fix below | 164.5 | met where measured |
+| startup | at most 20 ns | 4.481 | 7.544 | 6.987 | 1.199 | met |
+| amplitude | at least 0.6 V | 0.8066 | 0.6581 | 0.6955 | 0.8617 | met |
+| amplitude_loop | at most 20 % | 0.5005 | no value | 0.5487 | 0.1982 | missed at ss_1v08_85c |
+| power | at most 24 mW | 23.48 |  |  |  | met |
+| phase_noise | at most -100 dBc/Hz | -112.6 |  |  |  | met (stretch) |
+| function_tt | at least 3 % | 6.178 |  |  |  | met |
+| function | at least 3 % | 6.178 | 6.697 | 6.703 | 5.755 | met |
 | model_agreement | at most 0.5 % | not run | not run | not run | not run | not built |
 | logic_bench | at most 0 | not run |  |  |  | not built |
 | logic_reset | at most 0 | not run |  |  |  | not built |
@@ -56,9 +56,11 @@ Every figure is from the schematic of commit 3fd6981, in CI's `signoff run` on a
 | flow_hold | at least 0 ns | not run |  |  |  | not built |
 | flow_route | at most 0 | not run |  |  |  | not built |
 
-The states bench draws 32.9 mW at ff_1v32_m40c, where no row bounds the power. The planted fault digitizer_footer_width (tests/faults), a digitizer footer drawn at 24 um where 120 um is meant, must fail digitizer_lag at every corner (see CPU time for its runs). `make pushing-split` splits the pushing by supply group (doc/notes, "dco_core: pushing split by supply group"); it was run on the loop of 3fd6981 and not again on the loop as it is now.
+That run ended SIGNOFF FAIL: the pushing bench at ss_1v08_m40c found no operating point with enable low at 1.26 V, and pushing was not in `signoff/pending`. The cause was four nodes of dco_amplitude_loop that floated with enable low (the detector's and the replica's holds, the amplifier's tail and the start-up injector's source); the next commit holds each of them with a small switch, after which dynamic gmin stepping finds the operating point at every corner and at ss_1v08_m40c at 1.14, 1.20 and 1.26 V (`op` alone, build/op2), and the pushing bench at ss_1v08_m40c gives 71.48 MHz/V, met (`signoff sim` of the fixed cell, build/op2/push_ssm40). That commit has not had a whole CI run of its own before the landing's. amplitude_loop has no value at ss_1v08_85c, where the envelope still moves 1.82 mV in the 2 ns before the second step against about 1.0 mV allowed (pending, doc/notes, "dco_amplitude_loop: detector and reference still settling 20 ns after enable").
 
-Every row that is not met, and every part that is not built yet (the drawn core, the model, the logic bench, the OpenROAD flow, three of the planted faults, the crossings and the datasheet), stands in `signoff/pending` with its figure and reason. The design review, with a run for each finding, is in `doc/design_review.rst`, and each design failure met so far has a note in `doc/notes/`.
+The states bench draws about 33 mW at ff_1v32_m40c, where no row bounds the power. The planted fault digitizer_footer_width (tests/faults), a digitizer footer drawn at 24 um where 120 um is meant, fails digitizer_lag at every corner in that run (faults: 1 of 1 passed). `make pushing-split` splits the pushing by supply group (doc/notes, "dco_core: pushing split by supply group"); it was run on the loop of 3fd6981 and not again on the loop as it is now.
+
+Every row that is not met, and every part that is not built yet (the drawn core, the model, the logic bench, the OpenROAD flow, three of the planted faults and the datasheet), stands in `signoff/pending` with its figure and reason. The design review, with a run for each finding, is in `doc/design_review.rst`, and each design failure met so far has a note in `doc/notes/`.
 
 ## Corner crossings
 
@@ -73,7 +75,7 @@ Every row that is not met, and every part that is not built yet (the drawn core,
 | startup | 2.84 ns, second 2.62 ns, off 0.232 mA | 4.18 ns, second 4.16 ns, off 0.164 mA | 5.83 ns, second 5.78 ns, off 0.158 mA | 1.32 ns, second 1.29 ns, off 0.243 mA |
 | amplitude_loop | overshoot 3.9% | overshoot 0.48% | overshoot 0.87% | overshoot 0.61% |
 
-At 115d89e the amplitude_loop bench failed everywhere at the crossings: at ss_1v32_m40c ngspice found no operating point with enable low, and at the other three the envelope still moved before the first step or moved by less than 3%. Mending amp_low's switch (doc/notes, "dco_amplitude_loop: detector and reference still settling 20 ns after enable") fixed both, and the row's limit of 20% is met at all four crossings; the operating point at the locked corner ss_1v08_m40c still needs ngspice's transient fallback.
+At 115d89e the amplitude_loop bench failed everywhere at the crossings: at ss_1v32_m40c ngspice found no operating point with enable low, and at the other three the envelope still moved before the first step or moved by less than 3%. Mending amp_low's switch (doc/notes, "dco_amplitude_loop: detector and reference still settling 20 ns after enable") fixed the steps, and the row's limit of 20% is met at all four crossings. Four nodes of the loop that floated with enable low made the operating point hard to find; they are now held while enable is low (see Results).
 
 ## Running it
 
@@ -118,7 +120,7 @@ The project needs these tools, which come with the machine and are not installed
 | startup | enable from the pin at 2 ns, off at 30 ns, on again at 40 ns, code 8, low band, at 2 ps steps | startup_ns, second start, swing and current with enable low, DC of g1 and g2 |
 | noise | AC of the loaded tank and .noise of the core | pn_1mhz_dbc (Leeson estimate, no flicker corner) |
 | system | the whole IP under dco_ctrl in d_cosim, enable at 22 ns, band 1 taken at 51 ns, 80 ns, windows 34 to 50 ns and 62 to 80 ns | range_shift_pct on the divider output, which must run at half the tank frequency |
-| amplitude_loop | code 8, low band, amp_low raised at 22 ns and lowered at 36 ns through a kit inverter, at 2 ps steps | overshoot_pct (the worse of both steps, relative to the step), settled amplitudes and 2% settling times |
+| amplitude_loop | code 8, low band, amp_low raised at 34 ns and lowered at 56 ns through a kit inverter, 78 ns at 2 ps steps | overshoot_pct (the worse of both steps, relative to the step), settled amplitudes and 2% settling times |
 | digitizer | one digitizer from a 10.75 GHz sine of 0.33 V peak through 30 ohm into one top's gate, then its release from kick | lag, power, release shift, current with en low (no row) |
 | varactor | the fine bank in both states under a tank-like swing at 1.14, 1.20 and 1.26 V | capacitance and Q a node (no row) |
 | cml | bias, buffer and divider from a tank-like sine at 10, 9.3 and 10.75 GHz | ratio, swings, currents, headroom (no row) |
@@ -126,16 +128,16 @@ The project needs these tools, which come with the machine and are not installed
 
 ## CPU time
 
-The table gives the wall time of each run in CI's `signoff run` of 2026-12-25 on this machine's 8 cores, read from the times of its run folders. Every run had a core of its own, except the first wave of tuning runs (the four corners and four mismatch samples), which shared the machine with a design run for about 18 minutes. For tuning the table therefore gives the six later mismatch samples (454 to 473 s). The design benches without a row (digitizer, varactor, cml, ctrl) are not part of `signoff run`.
+The table gives the wall time of each run in CI's `signoff run` of commit b5c6de2 on this machine's 8 cores (2026-12-25), read from the times of its run folders, with eight runs side by side and nothing else on the machine. The design benches without a row (digitizer, varactor, cml, ctrl) are not part of `signoff run`. The pushing run at ss_1v08_m40c stopped at its third supply, so its time is left out.
 
-| Bench | Simulated ns | tt s | ss 85 C s | ss -40 C s | ff s | s a simulated ns |
+| Bench | Simulated ns | Step | tt s | ss 85 C s | ss -40 C s | ff s |
 |---|---|---|---|---|---|---|
-| tuning | 93 | 454 to 473 (samples) | | | | 4.9 |
-| states | 41 | 203 | 220 | 197 | 203 | 5.0 |
-| pushing | 99 | 529 | 575 | 531 | 516 | 5.4 |
-| startup | 70 | 341 | 339 | 348 | 340 | 4.9 |
-| amplitude_loop | 50 | 252 | 245 | 248 | 248 | 5.0 |
-| noise | 31 | 155 | | | | 5.0 |
-| system | 100 | 587 | 578 | 604 | 661 | 6.1 |
+| tuning | 93 | 1 ps | 565 (samples 561 to 649) | 566 | 595 | 584 |
+| states | 41 | 2 ps | 152 | 147 | 141 | 185 |
+| pushing | 3 x 33 | 1 ps | 642 | 664 | | 602 |
+| startup | 70 | 2 ps | 222 | 197 | 207 | 255 |
+| amplitude_loop | 78 | 2 ps | 248 | 230 | 258 | 288 |
+| noise | 31 | 1 ps | 198 | | | |
+| system | 80 | 1 ps | 598 | 588 | 623 | 684 |
 
-The reworked core costs about twice the CPU of the first circuit for each simulated ns (2.4 to 4.3 s before). A whole `signoff run` is 14 tuning runs, 16 runs of the other benches with rows, one noise run and four states runs of the planted fault, about 15,000 CPU seconds, so it needs about 32 minutes on 8 cores when nothing else runs and about 2 hours on 2. CI's run of commit 3fd6981 on a clean clone (`bash .ci/run` with an empty HOME and a copy of shared beside it) took 3,038 s, about 51 minutes, on 8 cores, with its first 18 minutes shared with a design run. It ended SIGNOFF FAIL, for three reasons that the next commit corrects: signoff/pending at that commit still named fine_step, which is met, and lacked startup, which has no figure at both ss corners, and the planted fault, then a footer of 12 um, stopped g1 switching at both ss corners, which gives no value instead of a failed row, so it was no catch. The fault is now a footer of 24 um, which on the states bench (`signoff sim` on a patched copy) fails digitizer_lag with 23.2 ps at tt, 29.2 ps at ss_1v08_85c, 28.1 ps at ss_1v08_m40c and 21.1 ps at ff. The next commit has not had a whole CI run of its own before the landing's.
+CI took 2,501 s, about 42 minutes, of which `signoff run` was 2,330 s for the rows and 155 s for the planted fault, against the 30 minutes asked for. Tuning with its ten mismatch samples is about half of the CPU time: 14 runs of 93 simulated ns at 1 ps, which a frequency measurement needs (doc/notes, "measure: the 1 ps time step reads the frequency about 0.1% low"). Runs side by side on all 8 cores took about a quarter longer than the same runs five or six at a time (tuning 565 against 465 s at tt), and signoff starts the benches in its own order, with system among the last. The run times add up to about 16,700 s, so on 2 cores the whole run would take about 2.3 hours.

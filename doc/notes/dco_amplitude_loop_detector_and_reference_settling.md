@@ -42,7 +42,9 @@ At ss and 1.08 V the envelope with `bias` at its floor reaches only 0.70 V (85 C
 
 ## Operating point with enable low
 
-Every bench starts from the operating point with enable low, and the new cell makes it harder to find. With an `op` alone on the amplitude_loop bench (build/L/opx), dynamic gmin stepping succeeds at tt, ss_1v08_85c and ff, but at ss_1v08_m40c gmin and source stepping fail and ngspice falls back to its transient operating point, which succeeds (the design runs there then give their figures). At the crossing ss_1v32_m40c the fallback failed too on the cell of 115d89e (make crossings), while the cell of ab7f755 found the same point by dynamic gmin stepping (build/L/xold); the final cell, with the amp_low transmission gate, finds it there by dynamic gmin stepping again (build/L/opx/fin_x), and still needs the fallback at ss_1v08_m40c (build/L/opx/fin_c). Three mixed cells at ss_1v32_m40c all needed the fallback and all found the point with it: the new cell without the detector holds, the new cell with the old reference, and the old cell with the new reference. So neither change alone is the cause, and the cause was not isolated.
+Every bench starts from the operating point with enable low, and the new cell makes it harder to find. With an `op` alone on the amplitude_loop bench (build/L/opx), dynamic gmin stepping succeeds at tt, ss_1v08_85c and ff, but at ss_1v08_m40c gmin and source stepping fail and ngspice falls back to its transient operating point, which succeeds (the design runs there then give their figures). At the crossing ss_1v32_m40c the fallback failed too on the cell of 115d89e (make crossings), while the cell of ab7f755 found the same point by dynamic gmin stepping (build/L/xold); the final cell, with the amp_low transmission gate, finds it there by dynamic gmin stepping again (build/L/opx/fin_x), and still needs the fallback at ss_1v08_m40c (build/L/opx/fin_c). Three mixed cells at ss_1v32_m40c all needed the fallback and all found the point with it: the new cell without the detector holds, the new cell with the old reference, and the old cell with the new reference. So neither change alone was the cause.
+
+CI's run of b5c6de2 then found no operating point for the pushing bench at ss_1v08_m40c at 1.26 V, and an `op` alone at ss, 1.26 V and -40 C failed in the same way for the cell of b5c6de2, for the same cell with the amp_low PMOS's body on vdd, and for the cell of ee1cf16 (build/op2/r_A, r_B, r_C). With enable low, four nodes of the loop had no DC path but leakage: the detector's and the replica's holds (pk, rf), whose sinks are off, the amplifier's tail, whose source is off, and the start-up injector's source sx. Each now has a 0.5 um switch that holds it at a rail while enable is low and is off while the core runs. With them, dynamic gmin stepping finds the operating point at every locked corner, at the crossing ss_1v32_m40c, and at ss and -40 C at 1.14, 1.20 and 1.26 V (build/op2), so no bench needs the transient fallback any more.
 
 ## amp_low's switch did not conduct at ss and -40 C
 
