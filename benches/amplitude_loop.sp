@@ -20,8 +20,8 @@ cstep step_in 0 2f
 xstep amp_low step_in vdd 0 sg13g2_inv_1
 cwamp amp_low 0 5f
 
-* 2 ps steps: the overshoot reads 0.42% against 0.40% with 1 ps at tt; benches
-* that measure a frequency keep 1 ps (doc/notes, "measure: the 1 ps time step reads the frequency about 0.1% low")
+* 2 ps steps with the trapezoidal method set in signoff/dco.toml, which reads a frequency as gear does at
+* 1 ps (doc/notes, "measure: the time step reads the frequency low, and trapezoidal integration at 2 ps reads it as gear does at 1 ps")
 .tran 2p 78n
 .control
 save v(xdut.tp) v(xdut.tn) v(amp_low)

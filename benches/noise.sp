@@ -75,7 +75,9 @@ destroy all
 alterparam enable=0
 reset
 save v(xdut.tp) v(xdut.tn)
-tran 1p 31n
+* 2 ps steps with the trapezoidal method set in signoff/dco.toml, which reads a frequency as gear does at
+* 1 ps (doc/notes, "measure: the time step reads the frequency low, and trapezoidal integration at 2 ps reads it as gear does at 1 ps")
+tran 2p 31n
 let tp = v(xdut.tp)
 let tn = v(xdut.tn)
 wrdata noise_tran.dat tp tn

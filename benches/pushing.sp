@@ -12,7 +12,9 @@ rband bands band 100
 vcode codes 0 pulse(0 {vdd} 24n 50p 50p 2.95n 6n)
 rcode codes t0 20
 
-.tran 1p 33n
+* 2 ps steps with the trapezoidal method set in signoff/dco.toml, which reads a frequency as gear does at
+* 1 ps (doc/notes, "measure: the time step reads the frequency low, and trapezoidal integration at 2 ps reads it as gear does at 1 ps")
+.tran 2p 33n
 .control
 save v(xdut.tp) v(xdut.tn)
 set wr_singlescale

@@ -13,8 +13,8 @@ vt0 t0 0 0
 ven ens 0 dc {vdd} pwl(0 0 2n 0 2.05n {vdd} 30n {vdd} 30.05n 0 40n 0 40.05n {vdd})
 ren ens en 100
 
-* 2 ps steps: the start-up time reads 0.2% later than with 1 ps at tt and ss_1v08_m40c; benches
-* that measure a frequency keep 1 ps (doc/notes, "measure: the 1 ps time step reads the frequency about 0.1% low")
+* 2 ps steps with the trapezoidal method set in signoff/dco.toml, which reads a frequency as gear does at
+* 1 ps (doc/notes, "measure: the time step reads the frequency low, and trapezoidal integration at 2 ps reads it as gear does at 1 ps")
 .tran 2p 70n
 .control
 * quiescent state with enable high, before any swing

@@ -12,8 +12,8 @@ rband bands band 100
 vcode codes 0 pulse(0 {vdd} 26n 50p 50p 4.95n 10n)
 rcode codes t0 20
 
-* 2 ps steps: lag, amplitude and power read within 0.3% of 1 ps, each moving towards its limit; benches
-* that measure a frequency keep 1 ps (doc/notes, "measure: the 1 ps time step reads the frequency about 0.1% low")
+* 2 ps steps with the trapezoidal method set in signoff/dco.toml, which reads a frequency as gear does at
+* 1 ps (doc/notes, "measure: the time step reads the frequency low, and trapezoidal integration at 2 ps reads it as gear does at 1 ps")
 .tran 2p 41n
 .control
 save v(xdut.tp) v(xdut.tn) v(xdut.xcore.g1) v(xdut.xcore.g2) i(vdd)

@@ -33,10 +33,14 @@ ren en_source en 100
 vband band_source 0 pwl(0 0 45n 0 45.05n {vdd})
 rband band_source band 200
 
-.tran 1p 80n
+* 2 ps steps with the trapezoidal method set in signoff/dco.toml, which reads a frequency as gear does at
+* 1 ps (doc/notes, "measure: the time step reads the frequency low, and trapezoidal integration at 2 ps reads it as gear does at 1 ps")
+.tran 2p 80n
 .control
 save v(xdut.tp) v(xdut.tn) v(divp) v(divn) v(band_q)
 run
+* the logic's events repeat a time point with the trapezoidal method; put the waves on a 2 ps grid
+linearize v(xdut.tp) v(xdut.tn) v(divp) v(divn)
 let tp = v(xdut.tp)
 let tn = v(xdut.tn)
 let divp = v(divp)

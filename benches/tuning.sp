@@ -47,7 +47,9 @@ rt12 s12 t12 100
 rt13 s13 t13 100
 rt14 s14 t14 100
 
-.tran 1p {first_state + 32 * hold}
+* 2 ps steps with the trapezoidal method set in signoff/dco.toml, which reads a frequency as gear does at
+* 1 ps (doc/notes, "measure: the time step reads the frequency low, and trapezoidal integration at 2 ps reads it as gear does at 1 ps")
+.tran 2p {first_state + 32 * hold}
 .control
 save v(xdut.tp) v(xdut.tn)
 run

@@ -230,5 +230,5 @@ The reworked core missed startup at both ss corners and gave amplitude_loop no f
    * - L8
      - CI's ``signoff run`` took 2,144 s on 8 cores at the last landing, against the 30 minutes asked for.
      - medium
-     - The envelope benches (states, startup, amplitude_loop) run at 2 ps steps, which moves the lag, amplitude, power and start-up time by at most 0.3% and the overshoot at tt from 0.40 to 0.42%, each towards its limit; the system run is 80 ns with the band switch at 51 ns; the benches with rows are listed longest first. The benches that measure a frequency (tuning, pushing, system, noise) keep 1 ps: at 2 ps every frequency reads 0.33 to 0.41% lower and the pushing moved by up to 19 MHz/V in either direction (doc/notes, "measure: the 1 ps time step reads the frequency about 0.1% low").
-     - README, "CPU time", from CI's run.
+     - The envelope benches (states, startup, amplitude_loop) run at 2 ps steps, which moves the lag, amplitude, power and start-up time by at most 0.3% and the overshoot at tt from 0.40 to 0.42%, each towards its limit; the system run is 80 ns with the band switch at 51 ns; the benches with rows are listed longest first. The benches that measure a frequency (tuning, pushing, system, noise) kept 1 ps, because with gear at 2 ps every frequency reads 0.33 to 0.41% lower and the pushing moved by up to 19 MHz/V in either direction. CI then took 2,261 s at the landing of d315bb1. All benches now integrate with the trapezoidal method, whose error on a resonance is a quarter of gear's, and the frequency benches step at 2 ps: they read every frequency as gear did at 1 ps, to 0.0002% on four tuning states, at about half the CPU time (doc/notes, "measure: the time step reads the frequency low, and trapezoidal integration at 2 ps reads it as gear does at 1 ps").
+     - ``signoff sim`` of every bench at every corner and of the ten mismatch samples with trap (build/trap): the same met and pending rows as the gear runs, tuning within 0.1% and pushing within 10 MHz/V of them. README, "CPU time", from CI's run.
