@@ -86,7 +86,7 @@ Two commands do all the work on a fresh machine, from the project's root:
 | `make` | builds the logic, checks the generated bank, runs every bench of the whole IP at typical and prints the results table (`build/typical/spec/table.md`) |
 | `make test` | what CI runs: the measurement tests, the logic compiled in Icarus and linted in Verilator, the bank check, and `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
 
-`make corners` runs each bench at each corner on its own and keeps its CPU time, and `make results` prints the results table from those runs and from the mismatch run of tuning in `build/mismatch`. Two design runs stay outside CI: `make pushing-split` steps the supply of one group of blocks at a time on the pushing bench, and `make crossings` runs each block's shortest bench at the corner crossings that the locked corners leave out. `bash .ci/run` installs the packages that the project uses (make, rsync, patch, NumPy and pytest) and calls `make test`. `JOBS` sets the number of parallel simulations (default: all cores).
+`make corners` runs each bench at each corner on its own and keeps its CPU time, and `make results` prints the results table from those runs and from the mismatch run of tuning in `build/mismatch`. Two design runs stay outside CI: `make pushing-split` steps the supply of one group of blocks at a time on the pushing bench, and `make crossings` runs each block's shortest bench at the corner crossings that the locked corners leave out. `bash .ci/run` installs the packages that the project uses (make, rsync, patch, NumPy, pytest and KLayout's Python module) and calls `make test`. `JOBS` sets the number of parallel simulations (default: all cores).
 
 The project needs these tools, which come with the machine and are not installed by CI:
 
@@ -97,6 +97,7 @@ The project needs these tools, which come with the machine and are not installed
 | IHP SG13G2 kit under `$PDK_ROOT` | models, cap_cmim, rppd and the standard cells that drive the bank in the system bench |
 | Icarus Verilog and Verilator | the logic, in the system bench through d_cosim, and its lint |
 | Python 3 with NumPy | the measurement (`measure/`) |
+| KLayout 0.30 with the kit's PCells | the layout scripts in `layout/`, run with `klayout -zz -r`, and the rule script, run with Python's klayout module |
 
 ## Layout of the project
 
@@ -107,7 +108,8 @@ The project needs these tools, which come with the machine and are not installed
 | `benches/` | one plain ngspice deck a bench, and the scripts of the design runs (`split_supplies.py`, `crossings.py`, `results_table.py`) |
 | `measure/` | period, envelope, start-up, lag, pushing and Leeson measurement on ngspice wrdata files |
 | `signoff/` | `dco.toml` (kind models), the locked limits and `pending` |
-| `tests/` | measurement tests, with their generated cases in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `layout/` | the drawn core's scripts (`dco_core.py` and one file a block, drawn so far in part), the rule script `check_rules.py` (LU.b and the wide-line spacing rules) and `merge_fingers.py`, which merges the fingers of an extracted MOS back into one device |
+| `tests/` | measurement tests, with their generated cases in `tests/cases/`, the tests of the rule script (which write their layouts into `build/tests/`) and of the finger merge, and the planted faults in `tests/faults/` |
 | `doc/` | design review and design notes |
 
 ## Benches
