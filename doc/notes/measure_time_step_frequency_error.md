@@ -47,6 +47,6 @@ CI still took 37 to 42 minutes with the frequency benches at 1 ps. The first 30 
 
 The error follows the square of the step, and the trapezoidal rule's is a quarter of second-order gear's: a lossless resonance at ω comes out low by about (ωh)²/12 with trap and (ωh)²/3 with gear, so trap at 2h reads as gear at h. That law puts the gear 1 ps figures 0.113% low at 9.25 GHz, and the 0.5 ps ones 0.028% low, which matches their measured difference of 0.084%. Every frequency figure of the project has therefore read about 0.11% low (11 MHz at 10 GHz), and still does.
 
-The first 12 ns of the same deck, four runs at a time and each on one thread, took 23.6 s with trap at 2 ps against 43.9 s with gear at 1 ps (27.4 s with gear at 2 ps). All benches now run with method=trap, the frequency benches (tuning, pushing, system, noise) at 2 ps in place of 1 ps and the envelope benches at 2 ps as before. `signoff sim` of every bench at every corner and of the ten mismatch samples (build/trap) ran without a time-step failure and gave the figures of the gear runs at 1 ps within 0.1% for tuning (cover_low 9.3778 GHz at ff, cover_high 10.460 GHz at ss_1v08_85c, fine_step 73.7 MHz at ff), and pushing at 163.5, 134.1, 72.1 and 174.1 MHz/V against 163, 135, 71.5 and 164.5.
+The first 12 ns of the same deck, four runs at a time, took 23.6 s with trap at 2 ps against 43.9 s with gear at 1 ps (27.4 s with gear at 2 ps). These decks ran outside signoff, whose .spiceinit sets one thread, so each ngspice kept two busy threads; the runs under `signoff sim` below use one. All benches now run with method=trap, the frequency benches (tuning, pushing, system, noise) at 2 ps in place of 1 ps and the envelope benches at 2 ps as before. `signoff sim` of every bench at every corner and of the ten mismatch samples (build/trap) ran without a time-step failure and gave the figures of the gear runs at 1 ps within 0.1% for tuning (cover_low 9.3778 GHz at ff, cover_high 10.460 GHz at ss_1v08_85c, fine_step 73.7 MHz at ff), and pushing at 163.5, 134.1, 72.1 and 174.1 MHz/V against 163, 135, 71.5 and 164.5.
 
 One run broke: the system bench wrote repeated time points where the logic's events fall (system.dat, several rows at 20.975 ns), and the measure stops on a time that does not increase. Its deck now puts the four waves on a 2 ps grid with `linearize` before writing them.
