@@ -181,7 +181,7 @@ The first circuit did not start at either slow corner and missed the lag and pus
 Third review: the amplitude loop's settling
 -------------------------------------------
 
-The reworked core missed startup at both ss corners and gave amplitude_loop no figure at any corner, because the envelope was still moving 20 ns after enable. Probing the loop's nodes on the amplitude_loop bench found three causes in the loop and one in the pair (doc/notes, "dco_amplitude_loop: detector and reference still settling 20 ns after enable", with every trial). Figures in this section come from the schematic of commit b256ab4, run with ``signoff sim`` one bench at one corner (build/corners and build/mismatch of 2026-12-25), unless the row names another run; the README's results table holds the figures of CI's run of commit b5c6de2.
+The reworked core missed startup at both ss corners and gave amplitude_loop no figure at any corner, because the envelope was still moving 20 ns after enable. Probing the loop's nodes on the amplitude_loop bench found three causes in the loop and one in the pair (doc/notes, "dco_amplitude_loop: detector and reference still settling 20 ns after enable", with every trial). Figures in this section come from the schematic of commit b256ab4, run with ``signoff sim`` one bench at one corner (build/corners and build/mismatch of 2026-12-25), unless the row names another run; the README's results table holds the figures of CI's run of commit ae7d9bb.
 
 .. list-table::
    :header-rows: 1
@@ -231,4 +231,4 @@ The reworked core missed startup at both ss corners and gave amplitude_loop no f
      - CI's ``signoff run`` took 2,144 s on 8 cores at the last landing, against the 30 minutes asked for.
      - medium
      - The envelope benches (states, startup, amplitude_loop) run at 2 ps steps, which moves the lag, amplitude, power and start-up time by at most 0.3% and the overshoot at tt from 0.40 to 0.42%, each towards its limit; the system run is 80 ns with the band switch at 51 ns; the benches with rows are listed longest first. The benches that measure a frequency (tuning, pushing, system, noise) kept 1 ps, because with gear at 2 ps every frequency reads 0.33 to 0.41% lower and the pushing moved by up to 19 MHz/V in either direction. CI then took 2,261 s at the landing of d315bb1. All benches now integrate with the trapezoidal method, whose error on a resonance is a quarter of gear's, and the frequency benches step at 2 ps: they read every frequency as gear did at 1 ps, to 0.0002% on four tuning states, at about half the CPU time (doc/notes, "measure: the time step reads the frequency low, and trapezoidal integration at 2 ps reads it as gear does at 1 ps").
-     - ``signoff sim`` of every bench at every corner and of the ten mismatch samples with trap (build/trap): the same met and pending rows as the gear runs, tuning within 0.1% and pushing within 10 MHz/V of them. README, "CPU time", from CI's run.
+     - ``signoff sim`` of every bench at every corner and of the ten mismatch samples with trap (build/trap): the same met and pending rows as the gear runs, tuning within 0.1% and pushing within 10 MHz/V of them. CI's run of ae7d9bb on a clean clone took 1,735 s on 8 cores and ended SIGNOFF OPEN with the same rows (README, "CPU time").

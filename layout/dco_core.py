@@ -1,6 +1,13 @@
 import os
+import sys
 
 import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from dco_amplitude_loop import draw_amplitude_loop  # noqa: E402
+from dco_bank_row import draw_bank_row  # noqa: E402
+from dco_digitizer import digitizer_size, draw_digitizer  # noqa: E402
+from dco_startup import draw_startup  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "layout", "dco_core.gds")
@@ -77,14 +84,30 @@ TRUNK_HALF = 56.0
 PAD_X = (59.2, 62.0)
 RISER_X = (64.4, 67.0)
 
-# room kept for the blocks drawn later (x1, y1, x2, y2), mirrored where x1 is positive
-BANK_ROW_ORIGIN = (0.0, -46.0)
-ROOM = {
-    "bank row": (-150.0, BANK_ROW_ORIGIN[1] - 36.0, 150.0, BANK_ROW_ORIGIN[1] + 36.0),
-    "digitizers": (70.0, -8.0, 150.0, 70.0),
-    "kick nmos and its twin": (41.0, -8.0, 54.5, 3.5),
-    "start-up and amplitude loop": (-65.0, 66.0, 65.0, 110.0),
-}
+# blocks around the centre: the start-up below it, then the bank row, then the amplitude loop
+DIGITIZER_X = 70.0
+DIGITIZER_Y = -8.0
+START_Y = -44.55
+BANK_Y = -81.5
+LOOP_Y = -123.6
+
+# Metal4 lanes between the centre and the start-up, top down (y1, y2)
+LANES = {"vss": (-9.8, -8.6), "vdd": (-11.5, -10.3), "en": (-12.5, -12.0), "kick": (-13.5, -13.0),
+         "bias": (-14.5, -14.0), "pre": (-15.5, -15.0)}
+
+# Metal5 columns right of the digitizer and the bank row (x1, x2)
+COLUMNS = {"vss": (150.0, 152.0), "vdd": (152.8, 154.8), "en": (155.6, 156.2), "bias": (157.0, 157.6),
+           "pre": (158.4, 159.0), "kick": (159.8, 160.4)}
+
+# Metal4 buses above the digitizers and below the loop
+TOP_BUSES = {"vss": (70.2, 71.4), "vdd": (72.0, 74.0), "en": (74.6, 75.1), "kick": (75.7, 76.2)}
+LOOP_LANES = {net: (LOOP_Y + y1, LOOP_Y + y2) for net, (y1, y2) in
+              {"vss": (-94.2, -93.0), "vdd": (-95.9, -94.7), "en": (-96.9, -96.4), "bias": (-97.9, -97.4),
+               "pre": (-98.9, -98.4)}.items()}
+
+# TopMetal2 tank columns from the loop through the bank row's lines to the trunks, tp left and tn right
+TANK_COLUMN = (22.0, 26.0)
+START_TANK_COLUMN = (50.2, 52.0)
 
 
 def snap(value):
@@ -168,6 +191,29 @@ class Canvas:
         self.box(self.top, "Metal3", x1, y1, x2, y2)
         self.stack(self.top, pin_layer, "Metal3", x1, pin[1], x2, pin[3], draw_ends=False)
         self.stack(self.top, "Metal3", target_layer, x1, target[0], x2, target[1], draw_ends=False)
+
+    def block(self, name):
+        cell = self.layout.create_cell(name)
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans()))
+        return cell
+
+    def clear_x(self, layer, x, y1, y2, width, limit=12.0, space=0.3):
+        """Left edge of a free vertical wire near x, searched both ways in 0.05 um steps."""
+        taken = db.Region(self.top.begin_shapes_rec(self.index[layer])).merged()
+        for step in range(int(limit / 0.05)):
+            shift = 0.05 * ((step + 1) // 2) * (1 if step % 2 else -1)
+            box = db.DBox(snap(x + shift) - space, y1 - space, snap(x + shift) + width + space, y2 + space)
+            if (taken & db.Region(box.to_itype(self.layout.dbu))).is_empty():
+                return snap(x + shift)
+        raise RuntimeError(f"no room for a {layer} wire near x {x:.2f} from y {y1:.2f} to {y2:.2f}")
+
+    def drop(self, x, width, low, high, ends=(True, True), layer="Metal5", below="Metal4"):
+        """Vertical wire from one horizontal wire (y range low) to another (high), with cuts at the ends asked."""
+        cut = CUT_ABOVE[below]
+        self.box(self.top, layer, x, min(low[0], high[0]), x + width, max(low[1], high[1]))
+        for (y1, y2), wanted in zip((low, high), ends):
+            if wanted:
+                self.cuts(self.top, cut, x, y1, x + width, y2)
 
     def label(self, layer, name, x, y, half=0.5):
         number = LAYERS[layer][0]
@@ -457,15 +503,171 @@ def labels(cv):
     cv.label("TopMetal2", "vdd", 0.0, sum(VDD_STRAP) / 2)
 
 
-def check_room(cv):
-    drawn = db.Region()
-    for index in cv.index.values():
-        drawn.insert(cv.top.begin_shapes_rec(index))
-    for name, (x1, y1, x2, y2) in ROOM.items():
-        for side in (-1, 1) if x1 > 0 else (1,):
-            area = db.Region(db.DBox(side * x1, y1, side * x2, y2).to_itype(cv.layout.dbu))
-            if not (drawn & area).is_empty():
-                raise RuntimeError(f"shapes drawn in the room kept for {name}")
+def place_blocks(cv):
+    layout = cv.layout
+    centre = cv.top.dbbox()
+    pins = {}
+    width, _ = digitizer_size()
+    for name, x, mirror in (("xdig1", -DIGITIZER_X - width, True), ("xdig2", DIGITIZER_X, False)):
+        pins[name] = draw_digitizer(layout, cv.block(name), (x, DIGITIZER_Y), mirror)
+    pins["xstart"] = draw_startup(layout, cv.block("xstart"), (0.0, START_Y))
+    pins["xbanks"] = draw_bank_row(layout, cv.block("xbanks"), (0.0, BANK_Y))
+    pins["xloop"] = draw_amplitude_loop(layout, cv.block("xloop"), (0.0, LOOP_Y))
+
+    # outlines apart, the centre's among them
+    outlines = {"centre": centre}
+    outlines.update({name: layout.cell(name).dbbox() for name in pins})
+    names = list(outlines)
+    for i, first in enumerate(names):
+        for second in names[i + 1:]:
+            if outlines[first].overlaps(outlines[second]):
+                raise RuntimeError(f"{first} at {outlines[first]} overlaps {second} at {outlines[second]}")
+    return {block: {net: box for net, (_, box) in block_pins.items()} for block, block_pins in pins.items()}
+
+
+def tank(cv, pins):
+    bank, loop, start = pins["xbanks"], pins["xloop"], pins["xstart"]
+
+    # loop and bank row up to the trunks on TopMetal2, mirrored
+    for side, net, trunk in ((-1, "tp", TP_TRUNK), (1, "tn", TN_TRUNK)):
+        x1, x2 = sorted((side * TANK_COLUMN[0], side * TANK_COLUMN[1]))
+        pin = loop[net]
+        c1, c2 = sorted((side * 8.0, pin.right if side > 0 else pin.left))
+        cv.box(cv.top, "TopMetal2", min(x1, c1), pin.bottom, max(x2, c2), pin.top)
+        cv.cuts(cv.top, "TopVia2", c1, pin.bottom, c2, pin.top)
+        cv.box(cv.top, "TopMetal2", x1, pin.bottom, x2, trunk[1])
+        line = bank[net]
+        cv.cuts(cv.top, "TopVia2", x1, line.bottom, x2, line.top)
+        cv.stack(cv.top, "Metal4", "TopMetal2", x1, trunk[0], x2, trunk[1])
+
+    # kick pair up to the trunks on Metal5
+    for side, net, trunk in ((-1, "tp", TP_TRUNK), (1, "tn", TN_TRUNK)):
+        x1, x2 = sorted((side * START_TANK_COLUMN[0], side * START_TANK_COLUMN[1]))
+        pin = start[net]
+        cv.box(cv.top, "Metal4", x1, pin.bottom, x2, pin.top)
+        cv.cuts(cv.top, "Via3", x1, pin.bottom, x2, pin.top)
+        cv.cuts(cv.top, "Via4", x1, pin.bottom, x2, pin.top)
+        cv.box(cv.top, "Metal5", x1, pin.bottom, x2, trunk[1])
+        cv.cuts(cv.top, "Via4", x1, trunk[0], x2, trunk[1])
+
+    # digitizer inputs: the trunk runs under the g riser and climbs inside the input pin
+    for name, side, trunk in (("xdig1", -1, TP_TRUNK), ("xdig2", 1, TN_TRUNK)):
+        pin = pins[name]["in"]
+        edge = pin.right if side < 0 else pin.left
+        x1, x2 = sorted((side * TRUNK_HALF, edge + side * 1.7))
+        cv.box(cv.top, "Metal4", x1, trunk[0], x2, trunk[1])
+        m1, m2 = sorted((edge - side * 2.0, edge + side * 1.7))
+        cv.box(cv.top, "Metal5", m1, trunk[0], m2, trunk[1])
+        cv.cuts(cv.top, "Via4", m1, trunk[0], m2, trunk[1])
+        t1, t2 = sorted((edge, edge + side * 1.7))
+        cv.cuts(cv.top, "TopVia1", t1, trunk[0], t2, trunk[1])
+
+
+def gates(cv, pins):
+    # digitizer outputs onto the g risers beside the neutralising caps
+    for name, side in (("xdig1", -1), ("xdig2", 1)):
+        out = pins[name]["out"]
+        near, far = side * 67.6, side * 69.0
+        x1, x2 = sorted((near, far))
+        y = out.center().y
+        cv.box(cv.top, "Metal2", min(far, out.left), out.bottom, max(far, out.right), out.top)
+        cv.stack(cv.top, "Metal2", "Metal4", x1, y - 0.6, x2, y + 0.6)
+        r1, r2 = sorted((side * RISER_X[0], far))
+        cv.box(cv.top, "Metal4", r1, GATE_LINES[1], r2, y + 0.6)
+
+
+def span(box):
+    return (box.bottom, box.top)
+
+
+def start_up(cv, pins):
+    start = pins["xstart"]
+
+    # gp1 and gp2 up into the coupling caps' bottom plates
+    # the pin is too narrow for a Via4 beside the block's own Metal5, so the column sits outward of it
+    for net, side in (("gp1", -1), ("gp2", 1)):
+        pin = start[net]
+        outward = pin.right + 0.45 if side > 0 else pin.left - 0.45
+        x1, x2 = sorted((pin.left if side > 0 else pin.right, outward))
+        cv.box(cv.top, "Metal4", x1, pin.bottom, x2, pin.top)
+        cv.cuts(cv.top, "Via3", pin.left, pin.bottom, pin.right, pin.top)
+        x = cv.clear_x("Metal5", outward - 0.6 if side > 0 else outward, pin.bottom, CC_Y - 1.5, 0.6, limit=0.3)
+        cv.box(cv.top, "Metal5", x, pin.bottom, x + 0.6, CC_Y + 1.5)
+        cv.cuts(cv.top, "Via4", x, pin.bottom, x + 0.6, pin.top)
+
+    # bias up to the gate resistors' line, en_b up to the bridges' gate line
+    bias = start["bias"]
+    x = cv.clear_x("Metal5", 33.0, bias.bottom, BIAS_LINE[1], 0.6)
+    cv.drop(x, 0.6, span(bias), BIAS_LINE)
+    en_b = start["en_b"]
+    x = cv.clear_x("Metal5", -17.1, en_b.bottom, GATE_LINES[1], 0.6)
+    cv.drop(x, 0.6, span(en_b), GATE_LINES)
+
+    # lanes to the tracks inside the block
+    for net in ("vdd", "en", "kick", "bias", "pre"):
+        track = start[net]
+        low, high = track.left + 1.0, min(track.right, 48.0) - 1.0
+        width = 1.2 if net == "vdd" else 0.5
+        x = cv.clear_x("Metal5", (low + high) / 2, track.bottom, LANES[net][1], width, limit=(high - low) / 2)
+        cv.drop(x, width, span(track), LANES[net])
+    for net, (y1, y2) in LANES.items():
+        left = -VSS_HALF if net == "vss" else min(start[net].left, -10.0)
+        cv.box(cv.top, "Metal4", left, y1, COLUMNS[net][1], y2)
+
+    # vss lane widened under the centre's vss strap, start-up vss track out to its column
+    cv.box(cv.top, "Metal4", -VSS_HALF, LANES["vss"][0], VSS_HALF, VSS_STRAP[0] + 1.2)
+    cv.cuts(cv.top, "Via3", -VSS_HALF, VSS_STRAP[0], VSS_HALF, VSS_STRAP[0] + 1.2)
+    vss = start["vss"]
+    cv.box(cv.top, "Metal4", vss.left, vss.bottom, COLUMNS["vss"][1], vss.top)
+    cv.cuts(cv.top, "Via4", COLUMNS["vss"][0], vss.bottom, COLUMNS["vss"][1], vss.top)
+
+
+def outer(cv, pins):
+    loop, bank = pins["xloop"], pins["xbanks"]
+
+    # loop ports down to their lanes under the block
+    for net, (y1, y2) in LOOP_LANES.items():
+        pin = loop[net]
+        cv.drop(pin.left, pin.width(), span(pin), (y1, y2), ends=(False, True))
+        cv.box(cv.top, "Metal4", min(pin.left, COLUMNS[net][0]), y1, COLUMNS[net][1], y2)
+
+    # columns from the loop's lanes to the lanes and buses they feed
+    for net, (x1, x2) in COLUMNS.items():
+        ends = [y for y in (LOOP_LANES.get(net), LANES.get(net), TOP_BUSES.get(net)) if y]
+        low, high = min(y[0] for y in ends), max(y[1] for y in ends)
+        cv.box(cv.top, "Metal5", x1, low, x2, high)
+        for y1, y2 in ends:
+            cv.cuts(cv.top, "Via4", x1, y1, x2, y2)
+
+    # bank row rails out to the columns
+    for net in ("vss", "vdd"):
+        rail = bank[net]
+        x1, x2 = COLUMNS[net]
+        cv.box(cv.top, "Metal1", rail.right, rail.bottom, x2, rail.top)
+        cv.stack(cv.top, "Metal1", "Metal5", x1, rail.bottom - 0.2, x2, rail.top + 0.2)
+
+    # buses over the digitizers, with each pin's stub
+    left = min(box.left for box in pins["xdig1"].values())
+    for net, (y1, y2) in TOP_BUSES.items():
+        cv.box(cv.top, "Metal4", left, y1, COLUMNS[net][1], y2)
+        for name in ("xdig1", "xdig2"):
+            pin = pins[name][net]
+            cv.drop(pin.left, pin.width(), span(pin), (y1, y2))
+
+    # centre vdd strap up to its bus
+    y1, y2 = TOP_BUSES["vdd"]
+    cv.box(cv.top, "TopMetal2", -3.0, VDD_STRAP[0], 3.0, y2)
+    cv.stack(cv.top, "Metal4", "TopMetal2", -3.0, y1, 3.0, y2, draw_ends=False)
+
+
+def port_labels(cv, pins):
+    labels(cv)
+    cv.label("Metal4", "en", -100.0, sum(TOP_BUSES["en"]) / 2, half=0.2)
+    pin = pins["xloop"]["amp_low"]
+    cv.label("Metal5", "amp_low", pin.center().x, pin.center().y, half=0.15)
+    for net, pin in pins["xbanks"].items():
+        if net.startswith("therm") or net == "band":
+            cv.label("Metal3", net, pin.center().x, pin.center().y, half=0.15)
 
 
 def draw_core():
@@ -480,8 +682,12 @@ def draw_core():
     gate_resistors(cv)
     bypass(cv)
     trim(cv)
-    labels(cv)
-    check_room(cv)
+    pins = place_blocks(cv)
+    tank(cv, pins)
+    gates(cv, pins)
+    start_up(cv, pins)
+    outer(cv, pins)
+    port_labels(cv, pins)
     return cv
 
 

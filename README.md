@@ -29,26 +29,26 @@ The NMOS pair is cross-coupled at DC, so the tank's common mode is its VGS. The 
 
 ## Results
 
-Every figure is from the schematic of commit b5c6de2, in CI's `signoff run` on a clean clone (`bash .ci/run` with an empty HOME and a copy of shared beside it, 2026-12-25), printed by `python3 benches/results_table.py --signoff build/signoff/dco` in that clone. The mismatch rows are the worst of the ten fixed-seed samples at typical. "no value" means that the bench's measurement or ngspice refused the run; its reason stands below and, where it is still open, in `signoff/pending`. The layout is not drawn yet, so no figure comes from an extracted netlist.
+Every figure is from the schematic of commit ae7d9bb, in CI's `signoff run` on a clean clone (`bash .ci/run` with an empty HOME and a copy of shared beside it, 2026-12-25), printed by `python3 benches/results_table.py --signoff build/signoff/dco` in that clone. The mismatch rows are the worst of the ten fixed-seed samples at typical. "no value" means that the bench's measurement refused the run; its reason stands below and in `signoff/pending`. The core's layout is drawn (see Layout) but not yet simulated, so no figure comes from an extracted netlist.
 
 | Row | Limit | tt_1v20_27c | ss_1v08_85c | ss_1v08_m40c | ff_1v32_m40c | Status |
 |---|---|---|---|---|---|---|
 | cover_low | at most 9.6 GHz | 9.247 | 9.102 | 9.083 | 9.378 | met |
 | cover_high | at least 10.4 GHz | 10.62 | 10.46 | 10.46 | 10.76 | met |
-| range_overlap | at least 1 steps | 3.134 | 1.868 | 2.04 | 3.71 | met |
-| fine_monotonic | at least 0 MHz | 41.02 | 39.57 | 40.99 | 43.45 | met |
-| fine_step | at most 90 MHz | 62.23 | 57.7 | 59.53 | 74.29 | met |
-| fine_monotonic_mismatch | at least 0 MHz | 40.43 (worst of 10) |  |  |  | met |
-| fine_step_mismatch | at most 90 MHz | 62.56 (worst of 10) |  |  |  | met |
-| digitizer_lag | at most 20 ps | 15.99 | 19.04 | 18.49 | 12.94 | met |
-| pushing | at most 250 MHz/V | 163 | 135 | no value in this run; 71.48 after the fix below | 164.5 | met where measured |
-| startup | at most 20 ns | 4.481 | 7.544 | 6.987 | 1.199 | met |
-| amplitude | at least 0.6 V | 0.8066 | 0.6581 | 0.6955 | 0.8617 | met |
-| amplitude_loop | at most 20 % | 0.5005 | no value | 0.5487 | 0.1982 | missed at ss_1v08_85c |
-| power | at most 24 mW | 23.48 |  |  |  | met |
+| range_overlap | at least 1 steps | 3.133 | 1.859 | 2.042 | 3.737 | met |
+| fine_monotonic | at least 0 MHz | 41 | 39.57 | 41 | 43.45 | met |
+| fine_step | at most 90 MHz | 62.3 | 57.78 | 59.42 | 73.71 | met |
+| fine_monotonic_mismatch | at least 0 MHz | 40.32 (worst of 10) |  |  |  | met |
+| fine_step_mismatch | at most 90 MHz | 62.76 (worst of 10) |  |  |  | met |
+| digitizer_lag | at most 20 ps | 15.96 | 18.99 | 18.44 | 12.93 | met |
+| pushing | at most 250 MHz/V | 163.5 | 134.1 | 72.14 | 174.1 | met |
+| startup | at most 20 ns | 4.438 | 7.424 | 6.92 | 1.176 | met |
+| amplitude | at least 0.6 V | 0.8079 | 0.6609 | 0.6972 | 0.8621 | met |
+| amplitude_loop | at most 20 % | 0.4781 | no value | 0.5365 | 0.2233 | missed |
+| power | at most 24 mW | 23.44 |  |  |  | met |
 | phase_noise | at most -100 dBc/Hz | -112.6 |  |  |  | met (stretch) |
-| function_tt | at least 3 % | 6.178 |  |  |  | met |
-| function | at least 3 % | 6.178 | 6.697 | 6.703 | 5.755 | met |
+| function_tt | at least 3 % | 6.19 |  |  |  | met |
+| function | at least 3 % | 6.19 | 6.625 | 6.711 | 5.767 | met |
 | model_agreement | at most 0.5 % | not run | not run | not run | not run | not built |
 | logic_bench | at most 0 | not run |  |  |  | not built |
 | logic_reset | at most 0 | not run |  |  |  | not built |
@@ -56,11 +56,24 @@ Every figure is from the schematic of commit b5c6de2, in CI's `signoff run` on a
 | flow_hold | at least 0 ns | not run |  |  |  | not built |
 | flow_route | at most 0 | not run |  |  |  | not built |
 
-That run ended SIGNOFF FAIL: the pushing bench at ss_1v08_m40c found no operating point with enable low at 1.26 V, and pushing was not in `signoff/pending`. The cause was four nodes of dco_amplitude_loop that floated with enable low (the detector's and the replica's holds, the amplifier's tail and the start-up injector's source); the next commit holds each of them with a small switch, after which dynamic gmin stepping finds the operating point at every corner and at ss_1v08_m40c at 1.14, 1.20 and 1.26 V (`op` alone, build/op2), and the pushing bench at ss_1v08_m40c gives 71.48 MHz/V, met (`signoff sim` of the fixed cell, build/op2/push_ssm40). That commit has not had a whole CI run of its own before the landing's. amplitude_loop has no value at ss_1v08_85c, where the envelope still moves 1.82 mV in the 2 ns before the second step against about 1.0 mV allowed (pending, doc/notes, "dco_amplitude_loop: detector and reference still settling 20 ns after enable").
+That run ended SIGNOFF OPEN. amplitude_loop has no value at ss_1v08_85c, where the envelope still moves 1.77 mV in the 2 ns before the second step against about 1.0 mV allowed, because the supply limits the amplitude near the loop's set point there. It stays pending after three recorded attempts (doc/notes, "dco_amplitude_loop: detector and reference still settling 20 ns after enable"). Every other locked row is met at every corner.
 
 The states bench draws about 33 mW at ff_1v32_m40c, where no row bounds the power. The planted fault digitizer_footer_width (tests/faults), a digitizer footer drawn at 24 um where 120 um is meant, fails digitizer_lag at every corner in that run (faults: 1 of 1 passed). `make pushing-split` splits the pushing by supply group (doc/notes, "dco_core: pushing split by supply group"); it was run on the loop of 3fd6981 and not again on the loop as it is now.
 
-Every row that is not met, and every part that is not built yet (the drawn core, the model, the logic bench, the OpenROAD flow, three of the planted faults and the datasheet), stands in `signoff/pending` with its figure and reason. The design review, with a run for each finding, is in `doc/design_review.rst`, and each design failure met so far has a note in `doc/notes/`.
+Every row that is not met, and every part that is not built yet (the drawn core's configuration and benches, the model, the logic bench, the OpenROAD flow, three of the planted faults and the datasheet), stands in `signoff/pending` with its figure and reason. The design review, with a run for each finding, is in `doc/design_review.rst`, and each design failure met so far has a note in `doc/notes/`.
+
+## Layout
+
+`layout/dco_core.py` draws the whole core with klayout.db and the kit's PCells (`KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/dco_core.py`, which writes `build/layout/dco_core.gds`). The pair, tops, bridges and tank capacitors sit at the centre, the two digitizers mirrored either side, the start sequence with its kick pair below, then the bank row (the 15 fine units interleaved about the range switch), and the amplitude loop at the bottom with its detectors side by side on the centre line. Each block has its own script in `layout/`. The core is 92,173 um2.
+
+| Check, on the layout scripts as committed with this table (2026-12-25) | Result |
+|---|---|
+| the kit's KLayout deck (`run_drc.py`, one thread, without density) | 0 errors |
+| `signoff run` of a scratch configuration of kind analog, `--only drc,lvs,pex` | drc, lvs and pex pass; 402 devices match the schematic without its estimated wire loads |
+| `layout/check_rules.py` (LU.b and the wide-line spacing rules) | 12 of 12 pass; the farthest N+ lies 13.6 um from a tie |
+| extracted wiring on tp and tn | 246.3 and 250.4 fF, against the 20 fF a node that `cells/dco_core.spice` estimates |
+
+The extracted core is not yet in the benches, so every figure above is from the schematic. Magic extracts each finger as its own transistor (1,413 in the core against 288 in the schematic); `layout/merge_fingers.py` merges them back to 287 devices (two pairs of parallel schematic devices become one each), to be simulated through signoff's `extracted` key. The density and antenna rules were not run.
 
 ## Corner crossings
 
@@ -130,16 +143,16 @@ The project needs these tools, which come with the machine and are not installed
 
 ## CPU time
 
-The table gives the wall time of each run in CI's `signoff run` of commit b5c6de2 on this machine's 8 cores (2026-12-25), read from the times of its run folders, with eight runs side by side and nothing else on the machine. The design benches without a row (digitizer, varactor, cml, ctrl) are not part of `signoff run`. The pushing run at ss_1v08_m40c stopped at its third supply, so its time is left out.
+The table gives the wall time of each run in CI's `signoff run` of commit ae7d9bb on this machine's 8 cores (2026-12-25), read from the times of its run folders, with eight runs side by side. A layout job on one thread (KLayout and Magic) ran beside most of it. The design benches without a row (digitizer, varactor, cml, ctrl) are not part of `signoff run`. Every bench integrates with the trapezoidal method (doc/notes, "measure: the time step reads the frequency low, and trapezoidal integration at 2 ps reads it as gear does at 1 ps").
 
 | Bench | Simulated ns | Step | tt s | ss 85 C s | ss -40 C s | ff s |
 |---|---|---|---|---|---|---|
-| tuning | 93 | 1 ps | 565 (samples 561 to 649) | 566 | 595 | 584 |
-| states | 41 | 2 ps | 152 | 147 | 141 | 185 |
-| pushing | 3 x 33 | 1 ps | 642 | 664 | | 602 |
-| startup | 70 | 2 ps | 222 | 197 | 207 | 255 |
-| amplitude_loop | 78 | 2 ps | 248 | 230 | 258 | 288 |
-| noise | 31 | 1 ps | 198 | | | |
-| system | 80 | 1 ps | 598 | 588 | 623 | 684 |
+| tuning | 93 | 2 ps | 301 (samples 286 to 335) | 292 | 307 | 320 |
+| states | 41 | 2 ps | 142 | 149 | 137 | 138 |
+| pushing | 3 x 33 | 2 ps | 356 | 328 | 347 | 331 |
+| startup | 70 | 2 ps | 213 | 211 | 202 | 219 |
+| amplitude_loop | 78 | 2 ps | 285 | 263 | 268 | 287 |
+| noise | 31 | 2 ps | 120 | | | |
+| system | 80 | 2 ps | 478 | 419 | 438 | 513 |
 
-CI took 2,501 s, about 42 minutes, of which `signoff run` was 2,330 s for the rows and 155 s for the planted fault, against the 30 minutes asked for. Tuning with its ten mismatch samples is about half of the CPU time: 14 runs of 93 simulated ns at 1 ps, which a frequency measurement needs (doc/notes, "measure: the 1 ps time step reads the frequency about 0.1% low"). Runs side by side on all 8 cores took about a quarter longer than the same runs five or six at a time (tuning 565 against 465 s at tt), and signoff starts the benches in its own order, with system among the last. The run times add up to about 16,700 s, so on 2 cores the whole run would take about 2.3 hours.
+CI took 1,735 s, about 29 minutes: 1,565 s for the rows, 137 s for the planted fault and about 33 s for the tests, the logic build and the lock. In this run signoff started the benches in the order of the rows in the limits file, so the four system runs came last and held the run's last 8 minutes on four cores. The run times add up to about 10,300 s, so on 2 cores the whole run would take about 1.5 hours.
