@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
+TOKEN_AREA = 1e-18
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
@@ -95,6 +96,9 @@ def merged_line(devices):
         else:
             drain_area, drain_perimeter = drain_area + as_, drain_perimeter + ps
             source_area, source_perimeter = source_area + ad, source_perimeter + pd
+    # the kit's MOS recomputes every junction when as is 0, so a source that Magic gave to a neighbour
+    # gets a token area
+    source_area = max(source_area, TOKEN_AREA)
     rest = {k: v for k, v in first["parameters"].items() if k not in ("w", "ad", "pd", "as", "ps")}
     fields = [first["name"], drain, first["gate"], source, first["bulk"], first["model"],
               f"w={width * 1e6:.6g}u", f"ng={len(devices)}",

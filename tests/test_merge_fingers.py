@@ -64,3 +64,13 @@ def test_bad_inputs_stop_with_a_clear_message(tmp_path):
     multiplied.write_text(".subckt pair a g vss\nX0 a g a vss sg13_lv_nmos w=2u l=0.13u m=2\n.ends\n")
     with pytest.raises(merge_fingers.NetlistError, match="m=2"):
         merge_fingers.merge(multiplied.read_text(), str(multiplied))
+
+
+def test_a_source_given_to_a_neighbour_keeps_a_token_area(tmp_path):
+    shared = tmp_path / "shared.spice"
+    shared.write_text(".subckt pair sd g1 g2 vss\n"
+                      "X0 sd g1 sd vss sg13_lv_nmos ad=0.38p pd=2.38u as=1.2p ps=8u w=2u l=0.3u pre_layout=0\n"
+                      "X1 sd g2 sd vss sg13_lv_nmos ad=0p pd=0u as=0p ps=0u w=2u l=0.3u pre_layout=0\n.ends\n")
+    merged = devices(merge_fingers.merge(shared.read_text(), str(shared)))
+    assert float(merged["X1"][1]["as"][:-1]) > 0
+    assert float(merged["X0"][1]["as"][:-1]) == pytest.approx(1.2)
