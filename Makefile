@@ -52,6 +52,17 @@ test: test-measure rtl lint banks signoff
 results:
 	$(PYTHON) benches/results_table.py
 
+# the drawn core into build/layout, and its picture in doc/
+.PHONY: layout layout-png
+PDK_ROOT ?= /opt/pdk
+
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/dco_core.py
+	$(PYTHON) layout/check_rules.py build/layout/dco_core.gds --cell dco_core --report build/layout/dco_core_rules.txt
+
+layout-png: layout
+	$(PYTHON) layout/plot_core.py
+
 # design runs outside CI, with generated configurations in build/
 .PHONY: results pushing-split crossings
 SPLIT_CORNERS = tt_1v20_27c,ff_1v32_m40c

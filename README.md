@@ -64,7 +64,7 @@ Every row that is not met, and every part that is not built yet (the drawn core'
 
 ## Layout
 
-`layout/dco_core.py` draws the whole core with klayout.db and the kit's PCells (`KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/dco_core.py`, which writes `build/layout/dco_core.gds`). The pair, tops, bridges and tank capacitors sit at the centre, the two digitizers mirrored either side, the start sequence with its kick pair below, then the bank row (the 15 fine units interleaved about the range switch), and the amplitude loop at the bottom with its detectors side by side on the centre line. Each block has its own script in `layout/`. The core is 92,173 um2.
+`layout/dco_core.py` draws the whole core with klayout.db and the kit's PCells. `make layout` runs it (`KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/dco_core.py`, which writes `build/layout/dco_core.gds`) and then the rule script, and `make layout-png` writes the picture below with `layout/plot_core.py`. The pair, tops, bridges and tank capacitors sit at the centre, the two digitizers mirrored either side, the start sequence with its kick pair below, then the bank row (the 15 fine units interleaved about the range switch), and the amplitude loop at the bottom with its detectors side by side on the centre line. Each block has its own script in `layout/`. The core is 92,173 um2.
 
 | Check, on the layout scripts as committed with this table (2026-12-25) | Result |
 |---|---|
@@ -73,7 +73,9 @@ Every row that is not met, and every part that is not built yet (the drawn core'
 | `layout/check_rules.py` (LU.b and the wide-line spacing rules) | 12 of 12 pass; the farthest N+ lies 13.6 um from a tie |
 | extracted wiring on tp and tn | 246.3 and 250.4 fF, against the 20 fF a node that `cells/dco_core.spice` estimates |
 
-The extracted core is not yet in the benches, so every figure above is from the schematic. Magic extracts each finger as its own transistor (1,413 in the core against 288 in the schematic); `layout/merge_fingers.py` merges them back to 287 devices (two pairs of parallel schematic devices become one each), to be simulated through signoff's `extracted` key. The density and antenna rules were not run.
+![The drawn core](doc/dco_core_layout.png)
+
+The extracted core is not yet in the benches of `signoff/dco.toml`, so every figure of the results is from the schematic. Its first runs, through scratch configurations, are in doc/notes ("dco_core: the extracted core counts shared junctions twice, and its wiring lowers the tuning range"): cover_high falls to 10.067 GHz at ss_1v08_85c, so the trim cap and the tank wiring must shrink before the extracted core replaces the schematic one. Magic extracts each finger as its own transistor (1,413 in the core against 288 in the schematic); `layout/merge_fingers.py` merges them back to 287 devices (two pairs of parallel schematic devices become one each), to be simulated through signoff's `extracted` key. The density and antenna rules were not run.
 
 ## Corner crossings
 
