@@ -5,26 +5,9 @@ import sys
 
 import klayout.db as db
 
-LIBRARY = "SG13_dev"
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kit import LAYERS, LIBRARY, label, require_library  # noqa: E402
 
-LAYERS = {
-    "activ": (1, 0),
-    "gatpoly": (5, 0),
-    "cont": (6, 0),
-    "metal1": (8, 0),
-    "via1": (19, 0),
-    "metal2": (10, 0),
-    "via2": (29, 0),
-    "metal3": (30, 0),
-    "via3": (49, 0),
-    "metal4": (50, 0),
-    "via4": (66, 0),
-    "metal5": (67, 0),
-    "topvia1": (125, 0),
-    "topmetal1": (126, 0),
-    "nwell": (31, 0),
-}
-PIN_PURPOSE = 2
 PORTS = ["tp", "tn", "bias", "amp_low", "en", "pre", "vdd", "vss"]
 
 # channel tracks on Metal4, stubs on Metal3 from the row above and on Metal5 from the caps and the row below
@@ -619,12 +602,6 @@ def draw_amplitude_loop(layout, cell, origin=(0.0, 0.0)):
 
 
 # pin shape and text on the metal's pin purpose
-def label(layout, cell, layer, box, text):
-    number, _ = LAYERS[layer]
-    pin = layout.layer(number, PIN_PURPOSE)
-    cell.shapes(pin).insert(box)
-    cell.shapes(pin).insert(db.DText(text, db.DTrans(box.center().x, box.center().y)))
-
 
 def main():
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -632,8 +609,7 @@ def main():
     layout = db.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
-    if db.Library.library_by_name(LIBRARY) is None:
-        sys.exit(f"PCell library {LIBRARY} is not loaded; run with klayout -zz -r and KLAYOUT_PATH set to the kit's klayout folder")
+    require_library("layout/dco_amplitude_loop.py")
     top = layout.create_cell("dco_amplitude_loop")
     pins = draw_amplitude_loop(layout, top)
     for name in PORTS:

@@ -4,6 +4,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kit  # noqa: E402
 from dco_amplitude_loop import draw_amplitude_loop  # noqa: E402
 from dco_bank_row import draw_bank_row  # noqa: E402
 from dco_digitizer import digitizer_size, draw_digitizer  # noqa: E402
@@ -12,13 +13,9 @@ from dco_startup import draw_startup  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "layout", "dco_core.gds")
 
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
-    "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
-    "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0),
-    "TopMetal2": (134, 0), "NWell": (31, 0),
-}
+LAYERS = {name: kit.LAYERS[name.lower()] for name in (
+    "Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
+    "TopVia1", "TopMetal1", "TopVia2", "TopMetal2", "NWell")}
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 
 # cut, space in an array, enclosure on every side
@@ -128,7 +125,7 @@ class Canvas:
             db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
 
     def pcell(self, name, params):
-        cell = self.layout.create_cell(name, "SG13_dev", params)
+        cell = self.layout.create_cell(name, kit.LIBRARY, params)
         if cell is None:
             raise RuntimeError(f"PCell {name} not found: is KLAYOUT_PATH set to the kit's klayout folder?")
         return cell
@@ -692,9 +689,7 @@ def draw_core():
 
 
 def main():
-    if db.Library.library_by_name("SG13_dev") is None:
-        raise SystemExit("the kit's PCell library SG13_dev is not loaded: run with "
-                         "KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/dco_core.py")
+    kit.require_library("layout/dco_core.py")
     cv = draw_core()
     os.makedirs(os.path.dirname(OUT), exist_ok=True)
     cv.layout.write(OUT)

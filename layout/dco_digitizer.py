@@ -5,25 +5,9 @@ import sys
 
 import klayout.db as db
 
-LIBRARY = "SG13_dev"
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kit import LAYERS, LIBRARY, label, require_library  # noqa: E402
 
-LAYERS = {
-    "gatpoly": 5,
-    "cont": 6,
-    "metal1": 8,
-    "via1": 19,
-    "metal2": 10,
-    "via2": 29,
-    "metal3": 30,
-    "via3": 49,
-    "metal4": 50,
-    "via4": 66,
-    "metal5": 67,
-    "topmetal1": 126,
-    "nwell": 31,
-    "psd": 14,
-}
-PIN_PURPOSE = 2
 
 # finger geometry of the kit's nmos and pmos PCells at l = 0.13 um
 FINGER_PITCH = 0.51
@@ -68,7 +52,7 @@ class Pen:
     def box(self, name, x1, y1, x2, y2, purpose=0):
         x1, y1, x2, y2 = (round(value * 200) / 200 for value in (x1, y1, x2, y2))
         shape = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-        self.cell.shapes(self.layout.layer(LAYERS[name], purpose)).insert(shape.transformed(self.trans))
+        self.cell.shapes(self.layout.layer(LAYERS[name][0], purpose)).insert(shape.transformed(self.trans))
 
     def square(self, name, x, y, half):
         self.box(name, x - half, y - half, x + half, y + half)
@@ -657,11 +641,6 @@ def draw_digitizer(layout, cell, origin=(0.0, 0.0), mirror=False):
     return {name: (layer, box.transformed(trans)) for name, (layer, box) in pins.items()}
 
 
-def label(layout, cell, layer, box, text):
-    pin = layout.layer(LAYERS[layer], PIN_PURPOSE)
-    cell.shapes(pin).insert(box)
-    cell.shapes(pin).insert(db.DText(text, db.DTrans(box.center().x, box.center().y)))
-
 
 def main():
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -669,9 +648,7 @@ def main():
     layout = db.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
-    if db.Library.library_by_name(LIBRARY) is None:
-        sys.exit(f"PCell library {LIBRARY} is not loaded; run with klayout -zz -r and KLAYOUT_PATH set to "
-                 "the kit's klayout folder")
+    require_library("layout/dco_digitizer.py")
     top = layout.create_cell("dco_digitizer")
     pins = draw_digitizer(layout, top)
     for name, (layer, box) in pins.items():

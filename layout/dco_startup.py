@@ -5,26 +5,9 @@ import sys
 
 import klayout.db as db
 
-LIBRARY = "SG13_dev"
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kit import LAYERS, LIBRARY, label, require_library  # noqa: E402
 
-LAYERS = {
-    "activ": (1, 0),
-    "gatpoly": (5, 0),
-    "cont": (6, 0),
-    "metal1": (8, 0),
-    "via1": (19, 0),
-    "metal2": (10, 0),
-    "via2": (29, 0),
-    "metal3": (30, 0),
-    "via3": (49, 0),
-    "metal4": (50, 0),
-    "via4": (66, 0),
-    "metal5": (67, 0),
-    "topvia1": (125, 0),
-    "topmetal1": (126, 0),
-    "nwell": (31, 0),
-}
-PIN_PURPOSE = 2
 PORTS = ["en", "tp", "tn", "bias", "gp1", "gp2", "kick", "en_b", "pre", "vdd", "vss"]
 
 # kit PCell geometry: strips 0.16 wide centred 0.15 from each finger's edge, finger pitch l + 0.38
@@ -374,13 +357,6 @@ def draw_startup(layout, cell, origin=(0.0, 0.0)):
 
 
 # pin shape and text on the metal's pin purpose, at most 2 um of a wire from its left end
-def label(layout, cell, layer, box, text):
-    number, _ = LAYERS[layer]
-    pin = layout.layer(number, PIN_PURPOSE)
-    box = db.DBox(box.left, box.bottom, min(box.right, box.left + 2.0), box.top)
-    cell.shapes(pin).insert(box)
-    cell.shapes(pin).insert(db.DText(text, db.DTrans(box.center().x, box.center().y)))
-
 
 def main():
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -388,8 +364,7 @@ def main():
     layout = db.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
-    if db.Library.library_by_name(LIBRARY) is None:
-        sys.exit(f"PCell library {LIBRARY} is not loaded; run with klayout -zz -r and KLAYOUT_PATH set to the kit's klayout folder")
+    require_library("layout/dco_startup.py")
     top = layout.create_cell("dco_startup")
     pins = draw_startup(layout, top)
     missing = [name for name in PORTS if name not in pins]
@@ -397,7 +372,7 @@ def main():
         sys.exit(f"no pin drawn for {', '.join(missing)}")
     for name in PORTS:
         layer, box = pins[name]
-        label(layout, top, layer, box, name)
+        label(layout, top, layer, box, name, longest=2.0)
     os.makedirs(os.path.dirname(target), exist_ok=True)
     layout.write(target)
     print(f"wrote {target}, {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
