@@ -53,6 +53,7 @@ def merge(text, path="netlist"):
     lines = []
     groups = {}
     in_subckt = False
+    subckt = 0
     for number_, line in logical_lines(text):
         where = f"{path}:{number_}"
         fields = line.split()
@@ -61,20 +62,20 @@ def merge(text, path="netlist"):
             in_subckt = True
         elif keyword == ".ends":
             in_subckt = False
+            subckt += 1
         if in_subckt and keyword.startswith("x") and len(fields) > 5 and fields[5] in MOS_MODELS:
             device = parse_mos(fields, where)
             for key in ("ng", "nf"):
                 if device["parameters"].get(key, "1") not in ("1", "1.0"):
                     raise NetlistError(f"{where}: {device['name']} already has {key}={device['parameters'][key]}")
             pair = tuple(sorted((device["drain"], device["source"])))
-            key = (path, len([1 for kind, _ in lines if kind == "ends"]), device["model"], device["gate"],
-                   device["bulk"], pair, device["parameters"]["l"])
+            key = (subckt, device["model"], device["gate"], device["bulk"], pair, device["parameters"]["l"])
             if key not in groups:
                 groups[key] = []
                 lines.append(("device", key))
             groups[key].append(device)
         else:
-            lines.append(("ends" if keyword == ".ends" else "line", line))
+            lines.append(("line", line))
     if in_subckt:
         raise NetlistError(f"{path}: .subckt without .ends")
     return "\n".join(merged_line(groups[item]) if kind == "device" else item for kind, item in lines) + "\n"
