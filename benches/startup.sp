@@ -28,7 +28,7 @@ echo "tank_cm_dc_v = $&cm_dc"
 destroy all
 
 save v(xdut.tp) v(xdut.tn) v(en) v(xdut.xcore.g1) v(xdut.xcore.g2) i(vdd) v(xdut.xcore.kick)
-+ v(xdut.xcore.bias) v(xdut.xcore.gp1) v(xdut.xcore.gp2) v(xdut.xcore.xloop.pb) v(vdd)
++ v(xdut.xcore.bias) v(xdut.xcore.gp1) v(xdut.xcore.gp2) v(xdut.xcore.loop_ref) v(vdd)
 tran 2p 70n
 let tp = v(xdut.tp)
 let tn = v(xdut.tn)
@@ -42,7 +42,7 @@ meas tran gp1_release_v find v(xdut.xcore.gp1) when v(xdut.xcore.kick)=0.5 fall=
 meas tran gp2_release_v find v(xdut.xcore.gp2) when v(xdut.xcore.kick)=0.5 fall=1
 meas tran bias_run_v avg v(xdut.xcore.bias) from=25n to=29n
 meas tran bias_run2_v avg v(xdut.xcore.bias) from=65n to=69n
-let ref_vsg = v(vdd) - v(xdut.xcore.xloop.pb)
+let ref_vsg = v(vdd) - v(xdut.xcore.loop_ref)
 meas tran loop_ref_vsg_v find ref_vsg at=25n
 meas tran loop_ref2_vsg_v find ref_vsg at=65n
 set wr_singlescale

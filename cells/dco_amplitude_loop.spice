@@ -1,4 +1,4 @@
-.subckt dco_amplitude_loop tp tn bias amp_low en pre vdd vss
+.subckt dco_amplitude_loop tp tn bias amp_low en pre pb vdd vss
 
 * enable
 xmei en_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ; drives four small gates
@@ -87,20 +87,4 @@ xnrfoff rf en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ; matches xnpkoff
 xptoff tail en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ; holds the amplifier's tail at vdd when off
 xnsxoff sx en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ; holds the start-up injector's source at vss when off
 
-* estimated wire loads
-cw1 vx vss 3f
-cw2 pk vss 3f
-cw3 rf vss 3f
-cw4 tail vss 2f
-cw5 ld vss 2f
-cw6 bias vss 5f
-cw7 da vss 1f
-cw8 db vss 1f
-cw9 dr vss 1f
-cw10 nb vss 2f
-cw11 pb vss 2f
-cw12 vrep vss 2f
-cw13 vdet vss 2f
-cw14 vr vss 2f
-cw15 cfl vss 3f
 .ends dco_amplitude_loop

@@ -4,7 +4,7 @@ xpair tp tn g1 g2 gp1 gp2 bias en_b vdd vss dco_pair
 xdig1 tp g1 en kick vdd vss dco_digitizer
 xdig2 tn g2 en kick vdd vss dco_digitizer
 xstart en tp tn bias gp1 gp2 kick en_b pre vdd vss dco_startup
-xloop tp tn bias amp_low en pre vdd vss dco_amplitude_loop
+xloop tp tn bias amp_low en pre loop_ref vdd vss dco_amplitude_loop
 xfine tp tn therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7
 + therm8 therm9 therm10 therm11 therm12 therm13 therm14 vdd vss dco_fine_bank
 xrange tp tn band vdd vss dco_range_bank
@@ -16,7 +16,4 @@ xcn2 g1 tn cap_cmim w=6.3u l=6.3u ; matches xcn1
 * fixed tank trim, differential, 329 ff: 18 ff less than before the loop's replica took 27 ff more from each tank node
 xctrim tp tn cap_cmim w=14.8u l=14.8u
 
-* estimated tank wiring, 20 fF a node
-cwp tp vss 20f
-cwn tn vss 20f
 .ends dco_core

@@ -79,20 +79,4 @@ xmnrfs nrfs boost_s vss vss sg13_lv_nmos w=15u l=0.13u ng=6
 xmbp gp boost_s vbp vss sg13_lv_nmos w=32u l=0.13u ng=16 ; shorts xrgp, 4 ps less shift at 1.5 ns than 4 um
 xmbn gn boost_b vbn vdd sg13_lv_pmos w=32u l=0.13u ng=16 ; shorts xrgn
 
-* estimated wire loads
-cwgp gp vss 3f
-cwgn gn vss 2f
-cwo out vss 4f
-cwnf nf vss 3f
-cwb vbp vss 2f
-cwn vbn vss 2f
-cwr nref vss 1f
-cwq pref vss 1f
-cwe en_b vss 1f
-cwu run vss 1f
-cwf run_buf vss 2f
-cwk kd vss 1f
-cwbs boost_s vss 2f
-cwbb boost_b vss 1f
-cwbt boost_t vss 1f
 .ends dco_digitizer

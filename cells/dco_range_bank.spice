@@ -16,8 +16,4 @@ xms xp gate xn vss sg13_lv_nmos w=100u l=0.13u ng=50
 xrp xp bias vss rppd w=0.5u l=8u ; about 5k, settles the plate within about 2 ns of a band switch
 xrn xn bias vss rppd w=0.5u l=8u ; matches xrp
 
-* estimated wire loads
-cwp xp vss 3f
-cwn xn vss 3f
-cwg gate vss 2f
 .ends dco_range_bank

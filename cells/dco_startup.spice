@@ -52,13 +52,4 @@ xmnh2 gp2 pre bias vss sg13_lv_nmos w=4u l=0.13u ng=2 ; matches xmnh1
 xmk tn kick vss vss sg13_lv_nmos w=40u l=0.13u ng=20 ; sinks the bridge current with the tank below the nmos threshold
 xmkt tp vss vss vss sg13_lv_nmos w=40u l=0.13u ng=20 ; matches xmk on tp
 
-* estimated wire loads
-cw1 en_b vss 5f
-cw2 kick vss 3f
-cw3 pre vss 3f
-cw4 det vss 1f
-cw5 k0 vss 1f
-cw6 rel vss 1f
-cw7 dh vss 1f
-cw8 hold_b vss 1f
 .ends dco_startup

@@ -28,9 +28,6 @@ xvp{i} sd{i} vgp{i} sd{i} vss sg13_lv_nmos w={var_w}u l={var_l}u ng={var_ng}
 xvn{i} sd{i} vgn{i} sd{i} vss sg13_lv_nmos w={var_w}u l={var_l}u ng={var_ng}
 xrp{i} vgp{i} vb vss rppd w=0.5u l={rb_l}u
 xrn{i} vgn{i} vb vss rppd w=0.5u l={rb_l}u
-cwp{i} vgp{i} vss 1f
-cwn{i} vgn{i} vss 1f
-cws{i} sd{i} vss 1f
 """
 
 # sizes, with their reasons
@@ -48,7 +45,7 @@ def fine_bank() -> str:
     text = HEAD.format(therm=therm)
     for i in range(UNITS):
         text += UNIT.format(i=i, **SIZES)
-    text += "\n* estimated wire loads along the row\ncwt tp vss 10f\ncwn tn vss 10f\n.ends dco_fine_bank\n"
+    text += ".ends dco_fine_bank\n"
     return text
 
 
