@@ -6,7 +6,8 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kit import LAYERS, LIBRARY, label, require_library  # noqa: E402
+from kit import (DRAIN_Y, STRIP_OFFSET, Pen, draw_alone, draw_fingers, microns, mos_pitch, snap,  # noqa: E402
+                 with_ties)
 
 PORTS = ["tp", "tn", "bias", "amp_low", "en", "pre", "vdd", "vss"]
 
@@ -26,11 +27,6 @@ ROW_GAP = 1.0
 TIE_REACH = 24.0
 WELL_MARGIN = 1.3
 WELL_GAP = 0.6
-
-# kit PCell geometry: strips 0.16 wide at 0.07 from each finger's edge, finger pitch l + 0.38
-STRIP_OFFSET = 0.15
-GATE_OFFSET = 0.34
-POLY_END = 0.18
 
 
 def mos(name, kind, w, l, ng, d, g, s, b):
@@ -156,58 +152,8 @@ ROWS = [
 ]
 
 
-class Pen:
-    """Draws boxes and PCells in a local frame given by a DTrans."""
-
-    def __init__(self, layout, cell, trans, cache, reach="metal3"):
-        self.layout = layout
-        self.cell = cell
-        self.trans = trans
-        self.cache = cache
-        self.reach = reach
-
-    def box(self, name, x1, y1, x2, y2):
-        number, purpose = LAYERS[name]
-        shape = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-        self.cell.shapes(self.layout.layer(number, purpose)).insert(shape.transformed(self.trans))
-
-    def square(self, name, x, y, size):
-        self.box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def pcell(self, name, x, y, **params):
-        key = (name, tuple(sorted(params.items())))
-        if key not in self.cache:
-            variant = self.layout.create_cell(name, LIBRARY, params)
-            if variant is None:
-                raise RuntimeError(f"PCell {name} not found in {LIBRARY}; run under klayout with KLAYOUT_PATH set")
-            self.cache[key] = variant
-        self.cell.insert(db.DCellInstArray(self.cache[key].cell_index(), self.trans * db.DTrans(x, y)))
-        return self.cache[key]
-
-    def stack(self, x, y):
-        """Metal1 up to the pen's reach (Metal3 or Metal5) at one point."""
-        self.square("metal1", x, y, 0.3)
-        levels = ["metal2", "metal3", "metal4", "metal5"]
-        for index, metal in enumerate(levels[:levels.index(self.reach) + 1]):
-            self.square(f"via{index + 1}", x, y, 0.19)
-            self.square(metal, x, y, 0.4)
-
-
-def snap(value):
-    """Nearest point of the kit's 5 nm drawing grid."""
-    return round(round(value / 0.005) * 0.005, 3)
-
-
-def fmt(value):
-    return f"{round(value, 4):g}u"
-
-
 # Every item's frame has x = 0 at its left edge and y = 0 on the row's baseline. An extent is the
 # item's width and its reach above and below the baseline.
-
-def mos_pitch(item):
-    return item["l"] + 0.38
-
 
 def mos_extent(item):
     finger_w = item["w"] / item["ng"]
@@ -239,42 +185,14 @@ def well_extent(item):
 
 def draw_mos(pen, item):
     """Gate bar and contact on the left, source strips joined above, drain strips joined below."""
-    ng = item["ng"]
-    pitch = mos_pitch(item)
-    finger_w = round(item["w"] / ng, 4)
-    x0 = 1.1
-    pen.pcell("nmos" if item["kind"] == "n" else "pmos", x0, 0.0,
-              w=fmt(item["w"]), l=fmt(item["l"]), ng=str(ng))
-    strips = [x0 + STRIP_OFFSET + k * pitch for k in range(ng + 1)]
-    terminals = []
-
-    # gate
-    top = finger_w + POLY_END
-    last_gate = x0 + GATE_OFFSET + (ng - 1) * pitch + item["l"]
-    pen.box("gatpoly", x0 - 0.9, top, last_gate, top + 0.3)
-    gate = (x0 - 0.7, top + 0.15)
-    pen.square("cont", gate[0], gate[1], 0.16)
+    gate, strips, source_y = draw_fingers(pen, item, 1.1)
     pen.stack(*gate)
-    terminals.append((item["g"], gate[0], gate[1], pen.reach))
-
-    # sources above, drains below
-    source_y = finger_w + 0.85
-    drain_y = -0.85
-    for k, x in enumerate(strips):
-        if k % 2 == 0:
-            pen.box("metal1", x - 0.08, finger_w, x + 0.08, source_y)
-        else:
-            pen.box("metal1", x - 0.08, drain_y, x + 0.08, 0.0)
-    sources = strips[0::2]
-    drains = strips[1::2]
-    pen.box("metal1", sources[0] - 0.08, source_y - 0.15, sources[-1] + 0.08, source_y + 0.15)
-    pen.stack(sources[0], source_y)
-    terminals.append((item["s"], sources[0], source_y, pen.reach))
+    pen.stack(strips[0], source_y)
     drain_x = strips[-1] + 0.6
-    pen.box("metal1", drains[0] - 0.08, drain_y - 0.15, drain_x + 0.15, drain_y + 0.15)
-    pen.stack(drain_x, drain_y)
-    terminals.append((item["d"], drain_x, drain_y, pen.reach))
-    return terminals
+    pen.box("metal1", strips[1] - 0.08, DRAIN_Y - 0.15, drain_x + 0.15, DRAIN_Y + 0.15)
+    pen.stack(drain_x, DRAIN_Y)
+    return [(item["g"], gate[0], gate[1], pen.reach), (item["s"], strips[0], source_y, pen.reach),
+            (item["d"], drain_x, DRAIN_Y, pen.reach)]
 
 
 # The tie sits WELL_MARGIN inside the well on every side, so its nBuLay lies wholly within the one that
@@ -285,7 +203,7 @@ def draw_well(pen, item):
     for member, offset in zip(item["items"], offsets):
         if member["b"] != item["body"]:
             raise ValueError(f"{member['name']} has its body on {member['b']}, not on its well's {item['body']}")
-        member_pen = Pen(pen.layout, pen.cell, pen.trans * db.DTrans(offset, 0.0), pen.cache, pen.reach)
+        member_pen = pen.moved(db.DTrans(offset, 0.0))
         terminals += [(net, x + offset, y, layer) for net, x, y, layer in draw_mos(member_pen, member)]
     pen.pcell("ntap1", tap_x, tap_y, w="1u", l="1u")
     pen.box("nwell", *box)
@@ -317,7 +235,7 @@ def draw_res(pen, item):
     bends = item["bends"]
     if bends % 2 == 0 and bends > 0:
         raise ValueError(f"{item['name']} needs no bend or an odd number of them")
-    variant = pen.pcell("rppd", 0.2, 0.0, w="0.5u", l=fmt(res_leg(item)), b=str(bends))
+    variant = pen.pcell("rppd", 0.2, 0.0, w="0.5u", l=microns(res_leg(item)), b=str(bends))
     heads = sorted((shape.dbbox().center() for shape in variant.shapes(pen.layout.layer(8, 0)).each()),
                    key=lambda point: (point.x, point.y))
     if bends == 0:
@@ -334,7 +252,7 @@ def draw_res(pen, item):
 def draw_cap(pen, item, line_top):
     """MIM at x = 0.6 on the baseline; the top plate runs up to the tank line or down to a Metal5 pad."""
     size = item["size"]
-    pen.pcell("cmim", 0.6, 0.0, w=fmt(size), l=fmt(size))
+    pen.pcell("cmim", 0.6, 0.0, w=microns(size), l=microns(size))
     terminals = [(item["bottom"], 0.6 + size / 2, -0.45, "metal5")]
     if item["top"] in ("tp", "tn"):
         pen.box("topmetal1", 1.08, size - 1.0, 0.12 + size, line_top)
@@ -378,24 +296,9 @@ def draw(pen, item):
     return {"mos": draw_mos, "res": draw_res, "tie": draw_tie, "well": draw_well}[item["type"]](pen, item)
 
 
-def with_ties(items):
-    """Puts a substrate tie at both ends and wherever the run since the last one reaches TIE_REACH."""
-    placed = [TIE]
-    run = 0.0
-    for item in items:
-        width = extent(item)[0] + ROW_GAP
-        if run + width > TIE_REACH:
-            placed.append(TIE)
-            run = 0.0
-        placed.append(item)
-        run += width
-    placed.append(TIE)
-    return placed
-
-
 class Block:
     def __init__(self, layout, cell, origin):
-        self.pen = Pen(layout, cell, db.DTrans(origin[0], origin[1]), {})
+        self.pen = Pen(layout, cell, db.DTrans(origin[0], origin[1]))
         self.channels = []
         self.pending = []
         self.right = 0.0
@@ -417,7 +320,7 @@ class Block:
             span = (-x - width, -x) if mirror else (x, x + width)
             self.left = min(self.left, span[0])
             self.right = max(self.right, span[1])
-            pen = Pen(self.pen.layout, self.pen.cell, self.pen.trans * local, self.pen.cache, reach)
+            pen = self.pen.moved(local, reach)
             for net, tx, ty, layer in draw(pen, item):
                 point = local * db.DPoint(tx, ty)
                 self.pending.append((net, point.x, point.y, layer))
@@ -457,7 +360,7 @@ class Block:
     def stub(self, net, x, y, layer, track_y):
         half = STUB_WIDTH / 2
         self.pen.box(layer, x - half, min(y, track_y) - half, x + half, max(y, track_y) + half)
-        self.pen.square("via3" if layer == "metal3" else "via4", x, track_y, 0.19)
+        self.pen.cut("via3" if layer == "metal3" else "via4", x, track_y)
 
     def wire(self, links):
         """Draws stubs and tracks; nets in several channels or ports meet on Metal5 links beside the rows.
@@ -501,7 +404,7 @@ class Block:
                 xs = reach.get(net, [])
                 if net in link_x:
                     xs = xs + [link_x[net]]
-                    self.pen.square("via4", link_x[net], track_y, 0.19)
+                    self.pen.cut("via4", link_x[net], track_y)
                     spans.setdefault(net, []).append(track_y)
                 if not xs:
                     raise RuntimeError(f"net {net} has a track but nothing on it")
@@ -531,7 +434,7 @@ def draw_amplitude_loop(layout, cell, origin=(0.0, 0.0)):
         x = 0.5
         for item in caps:
             local = db.DTrans(0.0, cap_bottom) * (db.DTrans.M90 if mirror else db.DTrans()) * db.DTrans(x, 0.0)
-            cap_pen = Pen(layout, cell, pen.trans * local, pen.cache)
+            cap_pen = pen.moved(local)
             for net, tx, ty, layer in draw_cap(cap_pen, item, line[1] - cap_bottom):
                 point = local * db.DPoint(tx, ty)
                 block.pending.append((net, point.x, point.y, layer))
@@ -570,7 +473,7 @@ def draw_amplitude_loop(layout, cell, origin=(0.0, 0.0)):
     for upper, lower in zip(ROWS[0::2], ROWS[1::2]):
         rows = []
         for row in (upper, lower):
-            items = with_ties(row)
+            items = with_ties(row, lambda item: extent(item)[0] + ROW_GAP, TIE_REACH, TIE)
             widths = [extent(item)[0] for item in items]
             total = sum(widths) + ROW_GAP * (len(widths) - 1)
             placements = []
@@ -601,23 +504,8 @@ def draw_amplitude_loop(layout, cell, origin=(0.0, 0.0)):
     return {name: (layer, box.moved(shift)) for name, (layer, box) in pins.items()}
 
 
-# pin shape and text on the metal's pin purpose
-
 def main():
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    target = os.path.join(root, "build", "layout", "dco_amplitude_loop.gds")
-    layout = db.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
-    require_library("layout/dco_amplitude_loop.py")
-    top = layout.create_cell("dco_amplitude_loop")
-    pins = draw_amplitude_loop(layout, top)
-    for name in PORTS:
-        layer, box = pins[name]
-        label(layout, top, layer, box, name)
-    os.makedirs(os.path.dirname(target), exist_ok=True)
-    layout.write(target)
-    print(f"wrote {target}, {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
+    draw_alone("dco_amplitude_loop", draw_amplitude_loop, PORTS)
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kit import LAYERS, LIBRARY, label, require_library  # noqa: E402
+from kit import Pen, draw_alone  # noqa: E402
 
 
 FINE_UNITS = 15
@@ -54,53 +54,6 @@ VARACTOR_PITCH = 0.68
 POLY_END = 0.18
 
 
-class Pen:
-    """Draws boxes and PCells in a local frame given by a DTrans."""
-
-    def __init__(self, layout, cell, trans, cache):
-        self.layout = layout
-        self.cell = cell
-        self.trans = trans
-        self.cache = cache
-
-    def moved(self, trans):
-        return Pen(self.layout, self.cell, self.trans * trans, self.cache)
-
-    def layer(self, name, purpose=0):
-        number, _ = LAYERS[name]
-        return self.layout.layer(number, purpose)
-
-    def box(self, name, x1, y1, x2, y2):
-        shape = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-        self.cell.shapes(self.layer(name)).insert(shape.transformed(self.trans))
-
-    def pcell(self, name, x, y, mirror=False, **params):
-        key = (name, tuple(sorted(params.items())))
-        if key not in self.cache:
-            variant = self.layout.create_cell(name, LIBRARY, params)
-            if variant is None:
-                raise RuntimeError(f"PCell {name} not found in {LIBRARY}; run under klayout with KLAYOUT_PATH set")
-            self.cache[key] = variant
-        placement = self.trans * db.DTrans(0, mirror, x, y)
-        self.cell.insert(db.DCellInstArray(self.cache[key].cell_index(), placement))
-
-    def stack(self, bottom, top, x, y, columns=1, rows=1):
-        self.pcell("via_stack", x, y, b_layer=bottom, t_layer=top, vn_columns=columns, vn_rows=rows)
-
-        # the PCell's inner pads of one or two vias fall short of the metal area rule
-        if columns * rows < 4:
-            names = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-            half_height = 0.35 if rows == 2 else 0.2
-            for name in names[names.index(bottom) + 1:names.index(top)]:
-                self.box(name.lower(), x - 0.2, y - half_height, x + 0.2, y + half_height)
-
-    def via1(self, x, y, pad=0.29):
-        half = pad / 2
-        self.box("via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        self.box("metal1", x - half, y - half, x + half, y + half)
-        self.box("metal2", x - half, y - half, x + half, y + half)
-
-
 # inverter with its gate contact on the left and the drains joined across the centre line
 def inverter(pen, x0, nmos_w, pmos_w, pmos_fingers):
     pen.pcell("pmos", x0, PMOS_BOTTOM, w=f"{pmos_w}u", l="0.13u", ng=str(pmos_fingers))
@@ -146,7 +99,7 @@ def taps(pen, ntap_x, ptap_x):
 # A control wire crosses tn and runs beside the n-halves, so it gets a mirror image on vdd above the axis.
 # Both are quiet at the oscillation, which keeps tp and tn loaded alike.
 def balance(pen, x):
-    pen.stack("Metal1", "Metal3", x, sum(RAIL) / 2)
+    pen.via_stack("Metal1", "Metal3", x, sum(RAIL) / 2)
     pen.box("metal3", x - 0.15, sum(RAIL) / 2, x + 0.15, HALF_HEIGHT)
 
 
@@ -176,7 +129,7 @@ def fine_half(pen, sd_x):
         pen.box("cont", centre - 0.08, bar + 0.08, centre + 0.08, bar + 0.24)
     pen.box("metal1", gate_first, bar + 0.03, gate_last, bar + 0.29)
     pen.box("metal1", 7.05, bar + 0.03, 7.75, bar + 0.92)
-    pen.stack("Metal1", "Metal5", 7.4, bar + 0.61, 2, 2)
+    pen.via_stack("Metal1", "Metal5", 7.4, bar + 0.61, 2, 2)
     pen.box("metal5", 7.05, bar + 0.3, 7.75, CAP_Y - 0.5)
 
     # bias resistor, both ends at the bottom
@@ -188,7 +141,7 @@ def fine_half(pen, sd_x):
     pen.box("metal1", 4.3, vg_end[1] - 0.15, 4.6, bar + 0.29)
     pen.box("metal1", 4.3, bar + 0.03, gate_first, bar + 0.29)
     pen.box("metal1", vb_end[0] - 0.23, VB_STRAP[0] + 0.1, vb_end[0] + 0.23, vb_end[1] + 0.15)
-    pen.stack("Metal1", "Metal4", vb_end[0], sum(VB_STRAP) / 2, 1, 2)
+    pen.via_stack("Metal1", "Metal4", vb_end[0], sum(VB_STRAP) / 2, 1, 2)
 
 
 def fine_unit(pen, therm_pin_y):
@@ -200,7 +153,7 @@ def fine_unit(pen, therm_pin_y):
     pen.via1(sd[0], sd[1])
 
     # therm on Metal3, in along the column's edge
-    pen.stack("Metal1", "Metal3", therm_in[0], therm_in[1])
+    pen.via_stack("Metal1", "Metal3", therm_in[0], therm_in[1])
     pen.box("metal3", therm_in[0] - 0.15, THERM_Y[0], THERM_X[1], THERM_Y[1])
     pen.box("metal3", THERM_X[0], therm_pin_y, THERM_X[1], THERM_Y[1])
     balance(pen, sum(THERM_X) / 2)
@@ -216,7 +169,7 @@ def range_column(pen, band_pin_y):
     pen.box("nwell", 0.3, PMOS_BOTTOM - 0.31, 5.0, RAIL[1] + 0.24)
     band_in, gate_out, bias_out = driver(pen, 1.2, RANGE_DRIVER_SIZES, 2.2)
     taps(pen, [3.0], [2.0, 10.0, 18.0, 26.0, 34.0])
-    pen.stack("Metal1", "Metal3", band_in[0], band_in[1])
+    pen.via_stack("Metal1", "Metal3", band_in[0], band_in[1])
     pen.box("metal3", band_in[0] - 0.15, band_pin_y, band_in[0] + 0.15, 0.1)
     balance(pen, band_in[0])
 
@@ -234,10 +187,10 @@ def range_column(pen, band_pin_y):
 
     # gate from the driver on Metal3
     gate_y = bar + 0.16
-    pen.stack("Metal1", "Metal3", gate_out[0] + 0.55, gate_out[1])
+    pen.via_stack("Metal1", "Metal3", gate_out[0] + 0.55, gate_out[1])
     pen.box("metal3", gate_out[0] + 0.4, -0.1, gate_out[0] + 0.7, gate_y + 0.15)
     pen.box("metal3", gate_out[0] + 0.4, gate_y - 0.15, gate_first + 0.6, gate_y + 0.15)
-    pen.stack("Metal1", "Metal3", gate_first + 0.45, gate_y)
+    pen.via_stack("Metal1", "Metal3", gate_first + 0.45, gate_y)
 
     # plates: even strips on xp above the axis, odd strips on xn below
     # Only Metal2 and Metal5 run the switch's length, 1 um apart, to keep the off state's xp to xn
@@ -269,7 +222,7 @@ def range_column(pen, band_pin_y):
         half.box("metal2", bias_out[0] - 0.15, 0.0, bias_out[0] + 0.15, DEVICE_Y - 0.13)
         top_end = DEVICE_Y + 8.0 + 0.28
         half.box("metal1", resistor_x + 0.02, top_end - 0.15, resistor_x + 0.48, top_end + 0.7)
-        half.stack("Metal1", "Metal5", bias_out[0], top_end + 0.35, 2, 2)
+        half.via_stack("Metal1", "Metal5", bias_out[0], top_end + 0.35, 2, 2)
         half.box("metal5", bias_out[0] - 0.35, top_end, cap_x, top_end + 0.7)
     pen.via1(bias_out[0], 0.0)
 
@@ -283,12 +236,12 @@ def divider_column(pen):
     pen.box("metal1", 1.02, RAIL[1] - 0.1, 1.48, DEVICE_Y - 0.13)
     top_end = DEVICE_Y + 6.0 + 0.28
     pen.box("metal1", 1.02, top_end - 0.15, 1.48, top_end + 0.55)
-    pen.stack("Metal1", "Metal4", 1.25, top_end + 0.2, 1, 2)
+    pen.via_stack("Metal1", "Metal4", 1.25, top_end + 0.2, 1, 2)
 
     # vb to vss
     pen.pcell("rppd", 4.0, DEVICE_Y, **DIVIDER_BOTTOM)
     pen.box("metal1", 4.02, VB_STRAP[0] + 0.1, 4.48, DEVICE_Y - 0.13)
-    pen.stack("Metal1", "Metal4", 4.25, sum(VB_STRAP) / 2, 1, 2)
+    pen.via_stack("Metal1", "Metal4", 4.25, sum(VB_STRAP) / 2, 1, 2)
     pen.via1(4.93, DEVICE_Y - 0.3, 0.36)
     pen.box("metal2", 4.78, -RAIL[1] + 0.2, 5.08, DEVICE_Y - 0.12)
     pen.via1(4.93, -RAIL[0] - 0.5, 0.36)
@@ -297,10 +250,10 @@ def divider_column(pen):
     cap_x = 4.4
     pen.pcell("cmim", cap_x, -CAP_Y - COUPLING_CAP, w=f"{COUPLING_CAP}u", l=f"{COUPLING_CAP}u")
     pen.box("topmetal1", 0.4, -CAP_Y - 6.0, cap_x + 1.0, -CAP_Y - 4.0)
-    pen.stack("Metal4", "TopMetal1", 1.25, -CAP_Y - 5.0)
+    pen.via_stack("Metal4", "TopMetal1", 1.25, -CAP_Y - 5.0)
     pen.box("metal4", 0.9, -CAP_Y - 5.2, 1.6, top_end + 0.55)
     pen.box("metal5", 8.0, -RAIL[0] - 0.2, 9.0, -CAP_Y + 0.5)
-    pen.stack("Metal1", "Metal5", 8.5, -sum(RAIL) / 2, 2, 2)
+    pen.via_stack("Metal1", "Metal5", 8.5, -sum(RAIL) / 2, 2, 2)
 
 
 def draw_bank_row(layout, cell, origin=(0.0, 0.0)):
@@ -309,10 +262,8 @@ def draw_bank_row(layout, cell, origin=(0.0, 0.0)):
     tp, tn, vdd, vss and vb are whole lines along the row; therm0..therm14 and band are the Metal3 wire
     ends on the row's bottom edge. The row is ROW_WIDTH wide and 2 * HALF_HEIGHT high.
     """
-    cache = {}
     left = -ROW_WIDTH / 2
-    base = db.DTrans(origin[0], origin[1])
-    pen = Pen(layout, cell, base, cache)
+    pen = Pen(layout, cell, db.DTrans(origin[0], origin[1]))
     pins = {}
     bottom = -HALF_HEIGHT
 
@@ -320,7 +271,7 @@ def draw_bank_row(layout, cell, origin=(0.0, 0.0)):
     # Units alternate sides in therm order, so the units switched on keep their centroid within half a
     # pitch of the centre line at every code.
     range_left = -RANGE_WIDTH / 2
-    range_pen = Pen(layout, cell, base * db.DTrans(range_left, 0.0), cache)
+    range_pen = pen.moved(db.DTrans(range_left, 0.0))
     range_column(range_pen, bottom)
     pins["band"] = ("metal3", db.DBox(range_left + 0.59, bottom, range_left + 0.89, bottom + 0.5))
 
@@ -332,11 +283,11 @@ def draw_bank_row(layout, cell, origin=(0.0, 0.0)):
         else:
             x = range_left - place * UNIT_PITCH
             column = db.DTrans(x, 0.0) * db.DTrans.M90
-        therm = fine_unit(Pen(layout, cell, base * column, cache), bottom)
+        therm = fine_unit(pen.moved(column), bottom)
         pins[f"therm{index}"] = ("metal3", therm.transformed(column))
 
     divider_right = range_left - 7 * UNIT_PITCH
-    divider_column(Pen(layout, cell, base * db.DTrans(divider_right - UNIT_PITCH, 0.0), cache))
+    divider_column(pen.moved(db.DTrans(divider_right - UNIT_PITCH, 0.0)))
 
     # lines and straps along the row
     right = -left
@@ -355,24 +306,10 @@ def draw_bank_row(layout, cell, origin=(0.0, 0.0)):
     return {name: (layer, box.moved(db.DVector(origin[0], origin[1]))) for name, (layer, box) in pins.items()}
 
 
-# pin shape and text on the metal's pin purpose, at most 2 um of a line from its left end
-
 def main():
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    target = os.path.join(root, "build", "layout", "dco_bank_row.gds")
-    layout = db.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
-    require_library("layout/dco_bank_row.py")
-    top = layout.create_cell("dco_bank_row")
-    pins = draw_bank_row(layout, top)
     # vb is internal to the fine bank, so it gets no label
-    for name, (layer, box) in pins.items():
-        if name != "vb":
-            label(layout, top, layer, box, name, longest=2.0)
-    os.makedirs(os.path.dirname(target), exist_ok=True)
-    layout.write(target)
-    print(f"wrote {target}")
+    ports = ["band"] + [f"therm{index}" for index in range(FINE_UNITS)] + ["tp", "tn", "vdd", "vss"]
+    draw_alone("dco_bank_row", draw_bank_row, ports, longest=2.0)
 
 
 if __name__ == "__main__":

@@ -5,17 +5,12 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import kit  # noqa: E402
+from kit import snap  # noqa: E402
 from dco_amplitude_loop import draw_amplitude_loop  # noqa: E402
 from dco_bank_row import draw_bank_row  # noqa: E402
 from dco_digitizer import digitizer_size, draw_digitizer  # noqa: E402
 from dco_startup import draw_startup  # noqa: E402
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-OUT = os.path.join(ROOT, "build", "layout", "dco_core.gds")
-
-LAYERS = {name: kit.LAYERS[name.lower()] for name in (
-    "Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
-    "TopVia1", "TopMetal1", "TopVia2", "TopMetal2", "NWell")}
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 
 # cut, space in an array, enclosure on every side
@@ -107,28 +102,17 @@ TANK_COLUMN = (22.0, 26.0)
 START_TANK_COLUMN = (50.2, 52.0)
 
 
-def snap(value):
-    return round(value * 200) / 200
-
-
 class Canvas:
     def __init__(self):
-        self.layout = db.Layout()
-        self.layout.technology_name = "sg13g2"
-        self.layout.dbu = 0.001
+        self.layout = kit.new_layout()
         self.top = self.layout.create_cell("dco_core")
-        self.index = {name: self.layout.layer(*spec) for name, spec in LAYERS.items()}
         self.straps = []
 
     def box(self, cell, layer, x1, y1, x2, y2):
-        cell.shapes(self.index[layer]).insert(
-            db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
+        kit.Pen(self.layout, cell).box(layer.lower(), x1, y1, x2, y2)
 
     def pcell(self, name, params):
-        cell = self.layout.create_cell(name, kit.LIBRARY, params)
-        if cell is None:
-            raise RuntimeError(f"PCell {name} not found: is KLAYOUT_PATH set to the kit's klayout folder?")
-        return cell
+        return kit.variant(self.layout, name, params)
 
     def place(self, cell, child, x, y, mirror=False, rotation=0):
         trans = db.DCplxTrans(1.0, rotation, mirror, snap(x), snap(y))
@@ -196,7 +180,8 @@ class Canvas:
 
     def clear_x(self, layer, x, y1, y2, width, limit=12.0, space=0.3):
         """Left edge of a free vertical wire near x, searched both ways in 0.05 um steps."""
-        taken = db.Region(self.top.begin_shapes_rec(self.index[layer])).merged()
+        index = self.layout.layer(*kit.LAYERS[layer.lower()])
+        taken = db.Region(self.top.begin_shapes_rec(index)).merged()
         for step in range(int(limit / 0.05)):
             shift = 0.05 * ((step + 1) // 2) * (1 if step % 2 else -1)
             box = db.DBox(snap(x + shift) - space, y1 - space, snap(x + shift) + width + space, y2 + space)
@@ -213,7 +198,7 @@ class Canvas:
                 self.cuts(self.top, cut, x, y1, x + width, y2)
 
     def label(self, layer, name, x, y, half=0.5):
-        number = LAYERS[layer][0]
+        number = kit.LAYERS[layer.lower()][0]
         self.top.shapes(self.layout.layer(number, 25)).insert(db.DText(name, db.DTrans(snap(x), snap(y))))
         self.top.shapes(self.layout.layer(number, 2)).insert(
             db.DBox(snap(x - half), snap(y - half), snap(x + half), snap(y + half)))
@@ -691,9 +676,7 @@ def draw_core():
 def main():
     kit.require_library("layout/dco_core.py")
     cv = draw_core()
-    os.makedirs(os.path.dirname(OUT), exist_ok=True)
-    cv.layout.write(OUT)
-    print(f"wrote {OUT}")
+    print(f"wrote {kit.write(cv.layout, 'dco_core')}")
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kit import LAYERS, LIBRARY, label, require_library  # noqa: E402
+from kit import NullPen, Pen, draw_alone  # noqa: E402
 
 
 # finger geometry of the kit's nmos and pmos PCells at l = 0.13 um
@@ -38,47 +38,7 @@ GP_BRIDGE = (37.0, 37.6)
 GN_STACK_X = 36.2
 SPINE_PITCH = 0.8
 SUPPLY_WIDTH = 1.2
-
-
-class Pen:
-    """Boxes, cuts and PCells in block coordinates, mapped into the target cell by trans."""
-
-    def __init__(self, layout, cell, trans):
-        self.layout = layout
-        self.cell = cell
-        self.trans = trans
-        self.variants = {}
-
-    def box(self, name, x1, y1, x2, y2, purpose=0):
-        x1, y1, x2, y2 = (round(value * 200) / 200 for value in (x1, y1, x2, y2))
-        shape = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-        self.cell.shapes(self.layout.layer(LAYERS[name][0], purpose)).insert(shape.transformed(self.trans))
-
-    def square(self, name, x, y, half):
-        self.box(name, x - half, y - half, x + half, y + half)
-
-    def cut(self, name, x, y):
-        self.square(name, x, y, 0.095)
-
-    def variant(self, name, params):
-        key = (name, tuple(sorted(params.items())))
-        if key not in self.variants:
-            cell = self.layout.create_cell(name, LIBRARY, params)
-            if cell is None:
-                raise RuntimeError(f"PCell {name} not found in {LIBRARY}; run under klayout with KLAYOUT_PATH set")
-            self.variants[key] = cell
-        return self.variants[key]
-
-    def pcell(self, name, placement, **params):
-        cell = self.variant(name, params)
-        self.cell.insert(db.DCellInstArray(cell.cell_index(), self.trans * placement))
-        return cell
-
-    # via1 with pads on both metals
-    def via1(self, x, y):
-        self.cut("via1", x, y)
-        self.box("metal1", x - 0.165, y - 0.145, x + 0.165, y + 0.145)
-        self.square("metal2", x, y, 0.145)
+VIA1_METAL1 = 0.33
 
 
 class Frame:
@@ -97,11 +57,11 @@ class Frame:
         self.pen.box(name, self.x0 + x1, self.y(y1), self.x0 + x2, self.y(y2))
 
     def via1(self, x, y):
-        self.pen.via1(self.x0 + x, self.y(y))
+        self.pen.via1(self.x0 + x, self.y(y), metal1_width=VIA1_METAL1)
 
     def pcell(self, name, placement, **params):
         frame = db.DTrans(0, self.sign < 0, self.x0, self.y0)
-        return self.pen.pcell(name, frame * placement, **params)
+        return self.pen.place(name, frame * placement, **params)
 
 
 # finger width as the PCell draws it, on the 5 nm grid
@@ -325,7 +285,7 @@ def check_columns(name, columns):
 # Metal3 end to a cap's bottom plate: via3 and via4 just outside the plate, Metal5 over its edge
 def plate_stack(pen, x, y, edge):
     pen.cut("via3", x, y)
-    pen.square("metal4", x, y, 0.2)
+    pen.square("metal4", x, y, 0.4)
     pen.cut("via4", x, y)
     pen.box("metal5", x - 0.3, min(y, edge) - 0.3, x + 0.3, max(y, edge) + 0.3)
 
@@ -346,7 +306,7 @@ class Spine:
 
     def connect(self, pen, y):
         pen.cut("via2", self.x, y)
-        pen.square("metal3", self.x, y, 0.2)
+        pen.square("metal3", self.x, y, 0.4)
         pen.cut("via3", self.x, y)
         self.reach(y)
 
@@ -517,7 +477,7 @@ def plan():
 # caps with their top edges at cap_top; in runs down the inner edge from xcp's lower corner
 def coupling_caps(pen, cap_top):
     for x, size in (COUPLING_P, COUPLING_N):
-        pen.pcell("cmim", db.DTrans(x, cap_top - size), w=f"{size}u", l=f"{size}u")
+        pen.place("cmim", db.DTrans(x, cap_top - size), w=f"{size}u", l=f"{size}u")
 
     # The strap enters xcp at its bottom edge, so it leaves no TopMetal1 notch beside the top plate.
     bottom = cap_top - COUPLING_P[1]
@@ -536,9 +496,9 @@ def bridges(pen, gate, cap_top):
     rise = cap_top - COUPLING_P[1] - 0.3
     for x, y in ((sum(GP_BRIDGE) / 2, gp_y), (GN_STACK_X, gn_y)):
         pen.cut("via2", x, y)
-        pen.square("metal3", x, y, 0.2)
+        pen.square("metal3", x, y, 0.4)
         pen.cut("via3", x, y)
-        pen.square("metal4", x, y, 0.2)
+        pen.square("metal4", x, y, 0.4)
         pen.cut("via4", x, y)
     pen.box("metal5", COUPLING_P[0] + COUPLING_P[1] - 1.0, rise, GP_BRIDGE[1], rise + 1.0)
     pen.box("metal5", GP_BRIDGE[0], rise, GP_BRIDGE[1], gp_y + 0.3)
@@ -549,7 +509,7 @@ def bridges(pen, gate, cap_top):
 
 # bottom plate onto the vss spine, top plate onto its own spine
 def decoupling(pen, x, y, size, top_spine, vss_spine):
-    pen.pcell("cmim", db.DTrans(x, y), w=f"{size}u", l=f"{size}u")
+    pen.place("cmim", db.DTrans(x, y), w=f"{size}u", l=f"{size}u")
     edge = x + size + 0.6
     pen.box("metal5", edge - 1.0, y + 0.5, vss_spine.x + 0.6, y + 2.5)
     for dx in (-0.25, 0.25):
@@ -558,22 +518,9 @@ def decoupling(pen, x, y, size, top_spine, vss_spine):
     vss_spine.reach(y + 1.5)
     tie = y + size - 2.5
     pen.box("topmetal1", x + size - 2.0, tie - 1.0, top_spine.x + 0.82, tie + 1.0)
-    pen.pcell("via_stack", db.DTrans(top_spine.x, tie), b_layer="Metal4", t_layer="TopMetal1",
+    pen.place("via_stack", db.DTrans(top_spine.x, tie), b_layer="Metal4", t_layer="TopMetal1",
               vn_columns=1, vn_rows=1)
     top_spine.reach(tie)
-
-
-class NullPen(Pen):
-    """Pen that draws nothing, for sizing the block."""
-
-    def __init__(self):
-        super().__init__(None, None, db.DTrans())
-
-    def box(self, *args, **kwargs):
-        pass
-
-    def pcell(self, *args, **kwargs):
-        pass
 
 
 def draw_block(pen, spines):
@@ -641,22 +588,10 @@ def draw_digitizer(layout, cell, origin=(0.0, 0.0), mirror=False):
     return {name: (layer, box.transformed(trans)) for name, (layer, box) in pins.items()}
 
 
-
 def main():
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    target = os.path.join(root, "build", "layout", "dco_digitizer.gds")
-    layout = db.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
-    require_library("layout/dco_digitizer.py")
-    top = layout.create_cell("dco_digitizer")
-    pins = draw_digitizer(layout, top)
-    for name, (layer, box) in pins.items():
-        label(layout, top, layer, box, name)
-    os.makedirs(os.path.dirname(target), exist_ok=True)
-    layout.write(target)
+    drawn = draw_alone("dco_digitizer", draw_digitizer, ["in", "out"] + PINS)
     width, height = digitizer_size()
-    print(f"wrote {target}, outline {width:.2f} x {height:.2f} um, drawn {top.dbbox()}")
+    print(f"outline {width:.2f} x {height:.2f} um, drawn {drawn}")
 
 
 if __name__ == "__main__":

@@ -6,14 +6,11 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from kit import LAYERS, LIBRARY, label, require_library  # noqa: E402
+from kit import (DRAIN_Y, STRIP_OFFSET, Pen, draw_alone, draw_fingers, microns, mos_pitch,  # noqa: E402
+                 with_ties)
 
 PORTS = ["en", "tp", "tn", "bias", "gp1", "gp2", "kick", "en_b", "pre", "vdd", "vss"]
 
-# kit PCell geometry: strips 0.16 wide centred 0.15 from each finger's edge, finger pitch l + 0.38
-STRIP_OFFSET = 0.15
-GATE_OFFSET = 0.34
-POLY_END = 0.18
 DEVICE_X = 1.1
 
 # rows and channel, y from the block's bottom edge
@@ -98,55 +95,8 @@ LEFT_SIDE = [
 ]
 
 
-class Pen:
-    """Draws boxes and PCells in a local frame given by a DTrans."""
-
-    def __init__(self, layout, cell, trans, cache):
-        self.layout = layout
-        self.cell = cell
-        self.trans = trans
-        self.cache = cache
-
-    def moved(self, trans):
-        return Pen(self.layout, self.cell, self.trans * trans, self.cache)
-
-    def box(self, name, x1, y1, x2, y2):
-        number, purpose = LAYERS[name]
-        shape = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
-        self.cell.shapes(self.layout.layer(number, purpose)).insert(shape.transformed(self.trans))
-
-    def square(self, name, x, y, size):
-        self.box(name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-    def pcell(self, name, x, y, **params):
-        key = (name, tuple(sorted(params.items())))
-        if key not in self.cache:
-            variant = self.layout.create_cell(name, LIBRARY, params)
-            if variant is None:
-                raise RuntimeError(f"PCell {name} not found in {LIBRARY}; run under klayout with KLAYOUT_PATH set")
-            self.cache[key] = variant
-        self.cell.insert(db.DCellInstArray(self.cache[key].cell_index(), self.trans * db.DTrans(x, y)))
-
-    def stack(self, x, y, top):
-        """Pads and cuts from Metal1 up to the metal named top, at one point."""
-        self.square("metal1", x, y, 0.3)
-        for cut, metal in (("via1", "metal2"), ("via2", "metal3"), ("via3", "metal4"), ("via4", "metal5")):
-            self.square(cut, x, y, 0.19)
-            self.square(metal, x, y, 0.4)
-            if metal == top:
-                return
-
-
-def fmt(value):
-    return f"{round(value, 4):g}u"
-
-
 # item geometry: x = 0 at the item's left edge, y = 0 on the row's baseline, and the channel lies at
 # negative y; terminals are (net, x, y) points on Metal1, or (net, x, y, metal) where already higher
-
-def mos_pitch(item):
-    return item["l"] + 0.38
-
 
 def width(item):
     if item["type"] == "mos":
@@ -160,48 +110,22 @@ def width(item):
 
 def draw_mos(pen, item):
     """Gate bar and contact on the left, sources joined away from the channel, drains towards it."""
-    ng = item["ng"]
-    pitch = mos_pitch(item)
-    finger_w = round(item["w"] / ng, 4)
-    x0 = DEVICE_X
-    pen.pcell("nmos" if item["kind"] == "n" else "pmos", x0, 0.0, w=fmt(item["w"]), l=fmt(item["l"]), ng=str(ng))
-    strips = [x0 + STRIP_OFFSET + k * pitch for k in range(ng + 1)]
-    sources = strips[0::2]
+    gate, strips, source_y = draw_fingers(pen, item, DEVICE_X)
     drains = strips[1::2]
-    terminals = []
-
-    # gate
-    top = finger_w + POLY_END
-    last_gate = x0 + GATE_OFFSET + (ng - 1) * pitch + item["l"]
-    pen.box("gatpoly", x0 - 0.9, top, last_gate, top + 0.3)
-    gate = (x0 - 0.7, top + 0.15)
-    pen.square("cont", gate[0], gate[1], 0.16)
-    terminals.append((item["g"], gate[0], gate[1]))
-
-    # sources
-    source_y = finger_w + 0.85
-    for x in sources:
-        pen.box("metal1", x - 0.08, finger_w, x + 0.08, source_y)
-    pen.box("metal1", sources[0] - 0.08, source_y - 0.15, sources[-1] + 0.08, source_y + 0.15)
-    terminals += [(item["s"], x, source_y) for x in sources[::SOURCE_STEP]]
-
-    # drains
-    drain_y = -0.85
-    for x in drains:
-        pen.box("metal1", x - 0.08, drain_y, x + 0.08, 0.0)
+    terminals = [(item["g"], gate[0], gate[1])] + [(item["s"], x, source_y) for x in strips[0::2][::SOURCE_STEP]]
     if item["pin"]:
         # the drain is a port: a Metal3 bus along the drain strips
         x1, x2 = drains[0] - 0.3, drains[-1] + 0.3
-        pen.box("metal1", x1, drain_y - 0.15, x2, drain_y + 0.15)
-        pen.box("metal2", x1, drain_y - 0.2, x2, drain_y + 0.2)
-        pen.box("metal3", x1, drain_y - 0.2, x2, drain_y + 0.2)
+        pen.box("metal1", x1, DRAIN_Y - 0.15, x2, DRAIN_Y + 0.15)
+        pen.box("metal2", x1, DRAIN_Y - 0.2, x2, DRAIN_Y + 0.2)
+        pen.box("metal3", x1, DRAIN_Y - 0.2, x2, DRAIN_Y + 0.2)
         for x in drains:
-            pen.square("via1", x, drain_y, 0.19)
-            pen.square("via2", x, drain_y, 0.19)
-        return terminals, (x1, drain_y - 0.2, x2, drain_y + 0.2)
+            pen.cut("via1", x, DRAIN_Y)
+            pen.cut("via2", x, DRAIN_Y)
+        return terminals, (x1, DRAIN_Y - 0.2, x2, DRAIN_Y + 0.2)
     drain_x = strips[-1] + 0.6
-    pen.box("metal1", drains[0] - 0.08, drain_y - 0.15, drain_x + 0.15, drain_y + 0.15)
-    terminals.append((item["d"], drain_x, drain_y))
+    pen.box("metal1", drains[0] - 0.08, DRAIN_Y - 0.15, drain_x + 0.15, DRAIN_Y + 0.15)
+    terminals.append((item["d"], drain_x, DRAIN_Y))
     return terminals, None
 
 
@@ -209,7 +133,7 @@ def draw_mos(pen, item):
 # match both the LVS length (Magic adds about 1.18 um a bend) and the kit's model (0.727 um a bend).
 def draw_res(pen, item):
     length = item["l"]
-    pen.moved(db.DTrans(3, False, 0.8, 0.5)).pcell("rppd", 0.0, 0.0, w="0.5u", l=fmt(length), b="0")
+    pen.moved(db.DTrans(3, False, 0.8, 0.5)).pcell("rppd", 0.0, 0.0, w="0.5u", l=microns(length), b="0")
     return [(item["a"], 0.52, 0.25), (item["c"], length + 1.08, 0.25)], None
 
 
@@ -217,7 +141,7 @@ def draw_cap(pen, item):
     """Top plate out through TopVia1 below the cap, bottom plate (Metal5) taken from its lower edge."""
     size = item["size"]
     x = 0.6
-    pen.pcell("cmim", x, 0.0, w=fmt(size), l=fmt(size))
+    pen.pcell("cmim", x, 0.0, w=microns(size), l=microns(size))
     via_y = -1.4
     pen.box("topmetal1", x + 0.68, via_y - 0.82, x + 2.32, 1.0)
     pen.square("topvia1", x + 1.5, via_y, 0.42)
@@ -235,28 +159,13 @@ def draw(pen, item):
         pen, item)
 
 
-def with_ties(items):
-    """Puts a substrate tie at both ends and wherever the run since the last one reaches TIE_REACH."""
-    placed = [TIE]
-    run = 0.0
-    for item in items:
-        size = width(item) + ROW_GAP
-        if run + size > TIE_REACH:
-            placed.append(TIE)
-            run = 0.0
-        placed.append(item)
-        run += size
-    placed.append(TIE)
-    return placed
-
-
 def row_width(items):
     return sum(width(item) for item in items) + ROW_GAP * (len(items) - 1)
 
 
 class Block:
     def __init__(self, layout, cell, origin):
-        self.pen = Pen(layout, cell, db.DTrans(origin[0], origin[1]), {})
+        self.pen = Pen(layout, cell, db.DTrans(origin[0], origin[1]))
         self.stubs = []
         self.pins = {}
 
@@ -293,7 +202,7 @@ class Block:
         for net, x, y, layer in self.stubs:
             track_y, _ = self.tracks[net]
             self.pen.box(layer, x - half, min(y, track_y) - half, x + half, max(y, track_y) + half)
-            self.pen.square("via3" if layer == "metal3" else "via4", x, track_y, 0.19)
+            self.pen.cut("via3" if layer == "metal3" else "via4", x, track_y)
             reach.setdefault(net, []).append(x)
         for net, (track_y, size) in self.tracks.items():
             x1, x2 = min(reach[net]) - 0.25, max(reach[net]) + 0.25
@@ -328,7 +237,7 @@ def draw_startup(layout, cell, origin=(0.0, 0.0)):
     ports are Metal4 tracks in the channel between the nmos and the pmos rows.
     """
     block = Block(layout, cell, origin)
-    logic = with_ties(NMOS_ROW)
+    logic = with_ties(NMOS_ROW, lambda item: width(item) + ROW_GAP, TIE_REACH, TIE)
     nets = channel_nets(logic + RIGHT_SIDE + LEFT_SIDE + [HOLD_RESISTOR] + PMOS_ROW)
     channel_bottom = NMOS_BASE + CHANNEL_GAP
     pmos_base = block.channel(nets, channel_bottom) + CHANNEL_GAP
@@ -356,26 +265,8 @@ def draw_startup(layout, cell, origin=(0.0, 0.0)):
     return {name: (layer, box.moved(shift)) for name, (layer, box) in block.pins.items()}
 
 
-# pin shape and text on the metal's pin purpose, at most 2 um of a wire from its left end
-
 def main():
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-    target = os.path.join(root, "build", "layout", "dco_startup.gds")
-    layout = db.Layout()
-    layout.dbu = 0.001
-    layout.technology_name = "sg13g2"
-    require_library("layout/dco_startup.py")
-    top = layout.create_cell("dco_startup")
-    pins = draw_startup(layout, top)
-    missing = [name for name in PORTS if name not in pins]
-    if missing:
-        sys.exit(f"no pin drawn for {', '.join(missing)}")
-    for name in PORTS:
-        layer, box = pins[name]
-        label(layout, top, layer, box, name, longest=2.0)
-    os.makedirs(os.path.dirname(target), exist_ok=True)
-    layout.write(target)
-    print(f"wrote {target}, {top.dbbox().width():.1f} x {top.dbbox().height():.1f} um")
+    draw_alone("dco_startup", draw_startup, PORTS, longest=2.0)
 
 
 if __name__ == "__main__":
