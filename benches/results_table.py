@@ -27,15 +27,31 @@ def figures(folder):
     return found
 
 
-def run_folders(arguments, bench, corner, samples):
-    if arguments.signoff:
-        base = ROOT / arguments.signoff / "spec" / bench
+def run_folders(source, bench, corner, samples):
+    # source: ("signoff", folder) or ("corners", corners folder, mismatch folder)
+    if source[0] == "signoff":
+        base = ROOT / source[1] / "spec" / bench
         if samples:
             return sorted(base.glob(f"{corner}_sample_*"))
         return [base / corner]
     if samples:
-        return sorted((ROOT / arguments.mismatch / "spec" / bench).glob(f"{corner}_sample_*"))
-    return [ROOT / arguments.corners / f"{bench}-{corner}" / "spec" / bench / corner]
+        return sorted((ROOT / source[2] / "spec" / bench).glob(f"{corner}_sample_*"))
+    return [ROOT / source[1] / f"{bench}-{corner}" / "spec" / bench / corner]
+
+
+def cell(row, source, bench, name, corner):
+    # the cell's text and verdict, None when the row was not run there
+    folders = [folder for folder in run_folders(source, bench, corner, "samples" in row) if folder.exists()]
+    if not folders:
+        return "not run", None
+    values = [figures(folder).get(name) for folder in folders]
+    if None in values:
+        return ("no value" if len(values) == 1 else f"no value in {values.count(None)} of {len(values)} runs"), False
+    value = min(values) if "min" in row else max(values)
+    text = f"{value:.4g}"
+    if "samples" in row:
+        text += f" (worst of {len(values)})"
+    return text, meets(row, value)
 
 
 def limit_text(row):
@@ -58,7 +74,15 @@ def main():
     parser.add_argument("--mismatch", default="build/mismatch", help="folder of the mismatch run of tuning")
     parser.add_argument("--signoff", help="output folder of a signoff run (for example build/signoff/dco), "
                         "in place of --corners and --mismatch")
+    parser.add_argument("--beside", help="a second signoff run folder, or corners folder and mismatch folder "
+                        "joined by a comma, whose figures stand in parentheses beside the first")
     arguments = parser.parse_args()
+
+    source = ("signoff", arguments.signoff) if arguments.signoff else ("corners", arguments.corners, arguments.mismatch)
+    beside = None
+    if arguments.beside:
+        parts = arguments.beside.split(",")
+        beside = ("signoff", parts[0]) if len(parts) == 1 else ("corners", parts[0], parts[1])
 
     limits = tomllib.loads((ROOT / "signoff" / "dco.limits.toml").read_text())
     print("| Row | Limit | " + " | ".join(CORNERS) + " | Status |")
@@ -71,24 +95,13 @@ def main():
             if corner not in corners:
                 cells.append("")
                 continue
-            folders = [folder for folder in run_folders(arguments, bench, corner, "samples" in row) if folder.exists()]
-            if not folders:
-                cells.append("not run")
-                verdicts.append(False)
-                continue
-            values = [figures(folder).get(name) for folder in folders]
-            if None in values:
-                cells.append("no value" if len(values) == 1 else f"no value in {values.count(None)} of {len(values)} runs")
-                verdicts.append(False)
-                continue
-            value = min(values) if "min" in row else max(values)
-            text = f"{value:.4g}"
-            if "samples" in row:
-                text += f" (worst of {len(values)})"
+            text, verdict = cell(row, source, bench, name, corner)
+            verdicts.append(bool(verdict))
+            if beside is not None:
+                text += f" ({cell(row, beside, bench, name, corner)[0]})"
             cells.append(text)
-            verdicts.append(meets(row, value))
         status = "met" if verdicts and all(verdicts) else "missed"
-        if all(cell in ("", "not run") for cell in cells):
+        if all(text in ("", "not run") or text.startswith("not run") for text in cells):
             status = "not built"
         if row.get("stretch"):
             status += " (stretch)"

@@ -27,7 +27,8 @@ rfine2 fine2_source fine2 200
 rfine1 fine1_source fine1 200
 rfine0 fine0_source fine0 200
 
-* enable pin one edge after the word, band 1 asked at 45 ns and taken at 51 ns
+* enable pin one edge after the word; band 1 is asked at 45 ns and taken at 61 ns, once dco_ctrl has held
+* the word for three reference edges after enable
 ven en_source 0 pwl(0 0 22n 0 22.05n {vdd})
 ren en_source en 100
 vband band_source 0 pwl(0 0 45n 0 45.05n {vdd})
@@ -35,6 +36,8 @@ rband band_source band 200
 
 * 2 ps steps with the trapezoidal method set in signoff/dco.toml, which reads a frequency as gear does at
 * 1 ps (doc/notes, "measure: the time step reads the frequency low, and trapezoidal integration at 2 ps reads it as gear does at 1 ps")
+* sparse lu: about 9% faster on a transient of the whole ip, with equal figures
+.options klu
 .tran 2p 80n
 .control
 save v(xdut.tp) v(xdut.tn) v(divp) v(divn) v(band_q)

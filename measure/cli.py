@@ -337,9 +337,12 @@ def build_parser():
     sub.add_argument("--kick-cycles", type=int, default=3, help="cycles after enable that hold the kick's ring")
 
     sub = command("system", run_system, "tank and divider frequency in both ranges from system.dat")
-    sub.add_argument("--win0", type=float, nargs=2, default=[34e-9, 50e-9], metavar=("BEGIN", "END"),
+    # band 0 is judged from 20 ns after enable, the start-up that the specification allows, because at
+    # ss_1v08_85c the divider still runs 0.4% slow 12 to 16 ns after enable; band 1 is taken at 61 ns and
+    # the amplitude loop re-settles for about 10 ns after the step
+    sub.add_argument("--win0", type=float, nargs=2, default=[42e-9, 60e-9], metavar=("BEGIN", "END"),
                      help="band 0 window (s)")
-    sub.add_argument("--win1", type=float, nargs=2, default=[62e-9, 80e-9], metavar=("BEGIN", "END"),
+    sub.add_argument("--win1", type=float, nargs=2, default=[72e-9, 80e-9], metavar=("BEGIN", "END"),
                      help="band 1 window (s)")
 
     sub = command("digitizer", run_digitizer, "lag of one inverter behind its sine input from digitizer.dat")
