@@ -42,17 +42,17 @@ STRAP_SPACE = 0.3
 VSS_STRAP = (-5.0, -1.6)
 TRIM_Y = -1.4
 NMOS_Y = 0.0
-CN_Y = 0.5
 TP_TRUNK = (4.5, 7.5)
 TN_TRUNK = (9.0, 12.0)
 TANK_BAND = (TP_TRUNK[0], TN_TRUNK[1])
-CC_Y = 13.5
 BIAS_LINE = (13.47, 14.07)
 RG_Y = 14.2
 PMOS_Y = 14.6
+CC_Y = 15.5
 GP1_BUS = (18.2, 19.2)
 GP2_BUS = (20.2, 21.2)
 S1_BUS = (22.4, 24.4)
+CN_Y = 22.5
 S2_BUS = (25.6, 27.6)
 TOPS_Y = 30.6
 GATE_LINES = (34.2, 35.2)
@@ -64,20 +64,20 @@ CENTRE_STACK = 3.5
 TOPS_GAP = 2.0
 CB_X = 19.0
 VDD_RISER_X = (22.0, 23.0)
+CC_X = (22.2, 37.2)
 EN_B_REACH = 25.0
-G_LINE_X = (30.0, 66.0)
+PAD_X = (28.0, 31.0)
+G_LINE_X = (36.05, 45.5)
 RG_X = 38.0
+CN_X = 39.0
 VSS_HALF = 40.0
-CC_X = (43.0, 58.0)
 TOPS_REACH = 43.0
-VDD_HALF = 46.0
-CN_X = 55.7
-TRUNK_HALF = 56.0
-PAD_X = (59.2, 62.0)
-RISER_X = (64.4, 67.0)
+TRUNK_HALF = 44.5
+GP_BUS_END = 44.75
+VDD_HALF = 45.0
 
-# blocks around the centre: the start-up below it, then the bank row, then the amplitude loop
-DIGITIZER_X = 70.0
+# blocks around the centre: the digitizers beside the tops, the start-up below, then the bank row and the loop
+DIGITIZER_X = 46.5
 DIGITIZER_Y = -8.0
 START_Y = -44.55
 BANK_Y = -81.5
@@ -99,7 +99,11 @@ LOOP_LANES = {net: (LOOP_Y + y1, LOOP_Y + y2) for net, (y1, y2) in
 
 # TopMetal2 tank columns from the loop through the bank row's lines to the trunks, tp left and tn right
 TANK_COLUMN = (22.0, 26.0)
+
+# Metal5 from the kick pair to the trunks: up beside the start-up, in below the digitizer, up beside its input
 START_TANK_COLUMN = (50.2, 52.0)
+START_TANK_JOG = (-10.2, -9.0)
+START_TANK_RISER = (45.6, 46.4)
 
 
 class Canvas:
@@ -418,28 +422,26 @@ def coupling(cv, pmos_width):
         cap = cv.pcell("cmim", {"w": "15u", "l": "15u"})
         cv.place(cv.top, cap, min(side * CC_X[0], side * CC_X[1]), CC_Y)
         edge = side * (CC_X[0] - 0.6)
-        cv.box(cv.top, "Metal4", side * pmos_width / 2, bus[0], edge - side * 0.1, bus[1])
+        cv.box(cv.top, "Metal4", side * pmos_width / 2, bus[0], side * GP_BUS_END, bus[1])
         cv.stack(cv.top, "Metal4", "Metal5", edge - side * 2.4, bus[0], edge, bus[1])
         cv.box(cv.top, "Metal5", edge - side * 2.4, bus[0] - 0.3, edge, bus[1] + 0.3)
 
-        # the trunk ends in a pad up to TopMetal1 beside the cap
-        cv.box(cv.top, "Metal4", side * TRUNK_HALF, trunk[0], side * PAD_X[1], trunk[1])
+        # top plate down to a pad on the trunk
         cv.stack(cv.top, "Metal4", "TopMetal1", side * PAD_X[0], trunk[0], side * PAD_X[1], trunk[1])
         cv.box(cv.top, "TopMetal1", side * PAD_X[0], trunk[0], side * PAD_X[1], CC_Y + 3.0)
-        cv.box(cv.top, "TopMetal1", side * (CC_X[1] - 3.0), CC_Y - 0.06, side * PAD_X[1], CC_Y + 3.0)
 
 
 def neutralising(cv):
     for side, trunk in ((-1, TN_TRUNK), (1, TP_TRUNK)):
-        # below the trunk's pad, bottom plate on that tank node, top plate up to the g line of its side
+        # beside the coupling cap under the end of the g line, bottom plate down to its trunk
         cap = cv.pcell("cmim", {"w": "6.3u", "l": "6.3u"})
-        y = CN_Y + (trunk[0] - TN_TRUNK[0])
-        cv.place(cv.top, cap, min(side * CN_X, side * (CN_X + 6.3)), y)
-        cv.box(cv.top, "Metal5", side * PAD_X[0], y + 6.3, side * PAD_X[1], trunk[0])
-        cv.box(cv.top, "TopMetal1", side * (CN_X + 5.8), y - 0.06, side * RISER_X[1], y + 2.5)
-        cv.box(cv.top, "TopMetal1", side * RISER_X[0], y - 0.06, side * RISER_X[1], GATE_LINES[1] + 1.0)
-        cv.stack(cv.top, "Metal4", "TopMetal1", side * RISER_X[0], GATE_LINES[0] - 0.5, side * RISER_X[1],
-                 GATE_LINES[1] + 1.0)
+        cv.place(cv.top, cap, min(side * CN_X, side * (CN_X + 6.3)), CN_Y)
+        tab = sorted((side * CN_X, side * (CN_X + 2.0)))
+        cv.box(cv.top, "Metal5", tab[0], trunk[0], tab[1], CN_Y + 0.5)
+        cv.cuts(cv.top, "Via4", tab[0], trunk[0], tab[1], trunk[1])
+        riser = sorted((side * (CN_X + 4.5), side * (CN_X + 6.3)))
+        cv.box(cv.top, "TopMetal1", riser[0], CN_Y + 3.0, riser[1], GATE_LINES[1])
+        cv.stack(cv.top, "Metal4", "TopMetal1", riser[0], GATE_LINES[0] - 0.5, riser[1], GATE_LINES[1])
 
 
 def gate_resistors(cv):
@@ -522,23 +524,25 @@ def tank(cv, pins):
         cv.cuts(cv.top, "TopVia2", x1, line.bottom, x2, line.top)
         cv.stack(cv.top, "Metal4", "TopMetal2", x1, trunk[0], x2, trunk[1])
 
-    # kick pair up to the trunks on Metal5
+    # kick pair to the trunks
     for side, net, trunk in ((-1, "tp", TP_TRUNK), (1, "tn", TN_TRUNK)):
         x1, x2 = sorted((side * START_TANK_COLUMN[0], side * START_TANK_COLUMN[1]))
+        r1, r2 = sorted((side * START_TANK_RISER[0], side * START_TANK_RISER[1]))
         pin = start[net]
         cv.box(cv.top, "Metal4", x1, pin.bottom, x2, pin.top)
         cv.cuts(cv.top, "Via3", x1, pin.bottom, x2, pin.top)
         cv.cuts(cv.top, "Via4", x1, pin.bottom, x2, pin.top)
-        cv.box(cv.top, "Metal5", x1, pin.bottom, x2, trunk[1])
-        cv.cuts(cv.top, "Via4", x1, trunk[0], x2, trunk[1])
+        cv.box(cv.top, "Metal5", x1, pin.bottom, x2, START_TANK_JOG[1])
+        cv.box(cv.top, "Metal5", min(x1, r1), START_TANK_JOG[0], max(x2, r2), START_TANK_JOG[1])
+        cv.box(cv.top, "Metal5", r1, START_TANK_JOG[0], r2, trunk[1])
 
-    # digitizer inputs: the trunk runs under the g riser and climbs inside the input pin
+    # digitizer inputs: the trunk runs on to the input pin and climbs inside it
     for name, side, trunk in (("xdig1", -1, TP_TRUNK), ("xdig2", 1, TN_TRUNK)):
         pin = pins[name]["in"]
         edge = pin.right if side < 0 else pin.left
         x1, x2 = sorted((side * TRUNK_HALF, edge + side * 1.7))
         cv.box(cv.top, "Metal4", x1, trunk[0], x2, trunk[1])
-        m1, m2 = sorted((edge - side * 2.0, edge + side * 1.7))
+        m1, m2 = sorted((side * START_TANK_RISER[0], edge + side * 1.7))
         cv.box(cv.top, "Metal5", m1, trunk[0], m2, trunk[1])
         cv.cuts(cv.top, "Via4", m1, trunk[0], m2, trunk[1])
         t1, t2 = sorted((edge, edge + side * 1.7))
@@ -546,16 +550,15 @@ def tank(cv, pins):
 
 
 def gates(cv, pins):
-    # digitizer outputs onto the g risers beside the neutralising caps
+    # digitizer outputs down onto the end of the g line of their side
     for name, side in (("xdig1", -1), ("xdig2", 1)):
         out = pins[name]["out"]
-        near, far = side * 67.6, side * 69.0
+        near, far = side * (DIGITIZER_X - 2.4), side * (DIGITIZER_X - 1.0)
         x1, x2 = sorted((near, far))
         y = out.center().y
         cv.box(cv.top, "Metal2", min(far, out.left), out.bottom, max(far, out.right), out.top)
         cv.stack(cv.top, "Metal2", "Metal4", x1, y - 0.6, x2, y + 0.6)
-        r1, r2 = sorted((side * RISER_X[0], far))
-        cv.box(cv.top, "Metal4", r1, GATE_LINES[1], r2, y + 0.6)
+        cv.box(cv.top, "Metal4", x1, GATE_LINES[1], x2, y + 0.6)
 
 
 def span(box):
@@ -565,17 +568,18 @@ def span(box):
 def start_up(cv, pins):
     start = pins["xstart"]
 
-    # gp1 and gp2 up into the coupling caps' bottom plates
+    # gp1 and gp2 up to the ends of their buses
     # the pin is too narrow for a Via4 beside the block's own Metal5, so the column sits outward of it
-    for net, side in (("gp1", -1), ("gp2", 1)):
+    for net, side, bus in (("gp1", -1, GP1_BUS), ("gp2", 1, GP2_BUS)):
         pin = start[net]
         outward = pin.right + 0.45 if side > 0 else pin.left - 0.45
         x1, x2 = sorted((pin.left if side > 0 else pin.right, outward))
         cv.box(cv.top, "Metal4", x1, pin.bottom, x2, pin.top)
         cv.cuts(cv.top, "Via3", pin.left, pin.bottom, pin.right, pin.top)
-        x = cv.clear_x("Metal5", outward - 0.6 if side > 0 else outward, pin.bottom, CC_Y - 1.5, 0.6, limit=0.3)
-        cv.box(cv.top, "Metal5", x, pin.bottom, x + 0.6, CC_Y + 1.5)
+        x = cv.clear_x("Metal5", outward - 0.6 if side > 0 else outward, pin.bottom, bus[1], 0.6, limit=0.3)
+        cv.box(cv.top, "Metal5", x, pin.bottom, x + 0.6, bus[1])
         cv.cuts(cv.top, "Via4", x, pin.bottom, x + 0.6, pin.top)
+        cv.cuts(cv.top, "Via4", x, bus[0], x + 0.6, bus[1])
 
     # bias up to the gate resistors' line, en_b up to the bridges' gate line
     bias = start["bias"]
