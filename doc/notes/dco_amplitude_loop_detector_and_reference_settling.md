@@ -66,3 +66,7 @@ With the switch closing, the loop settles within 2% in 12 to 18 ns, so the bench
 | ss_1v08_85c | -7.6% / +7.8% (10% band) | 1.6% | still 1.8 mV in the last 2 ns, against about 1.0 mV |
 
 So ss_1v08_m40c is met after all, and ss_1v08_85c, where the supply limits the amplitude, stays open.
+
+## Reading of the waveforms at ss_1v08_85c, for the next attempt
+
+A reading of the schematic's amplitude_loop waveforms at ss_1v08_85c from CI's run of 2a29ddd gave the following. Before the step, `bias` sits at 0.188 V with pk - rf at -26 mV, so the loop is on its floor and the supply, not the loop, holds the amplitude. When amp_low rises at 34 ns the set point (vrep - vdet) itself falls from 205 to 175 mV with a tail of several ns, and the envelope falls from 0.687 to 0.634 V over about 20 ns without overshoot. After the step back at 56 ns the envelope is still rising at 78 ns. A fix has to make the set point step cleanly (the divider's own settling through xcdet and xcrep) and take the loop off its floor at that corner before the step.
