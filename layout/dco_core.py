@@ -41,6 +41,7 @@ STRAP_SPACE = 0.3
 # floor plan, y
 VSS_STRAP = (-5.0, -1.6)
 TRIM_Y = -1.4
+TRIM_W = 14.8
 NMOS_Y = 0.0
 TP_TRUNK = (4.5, 7.5)
 TN_TRUNK = (9.0, 12.0)
@@ -471,13 +472,14 @@ def bypass(cv):
 
 def trim(cv):
     # bottom plate (tn) dropped onto the tn trunk at both sides, top plate (tp) to the tp trunk the same way
-    cap = cv.pcell("cmim", {"w": "14.8u", "l": "14.8u"})
-    cv.place(cv.top, cap, -7.4, TRIM_Y)
+    half = TRIM_W / 2
+    cap = cv.pcell("cmim", {"w": f"{TRIM_W}u", "l": f"{TRIM_W}u"})
+    cv.place(cv.top, cap, -half, TRIM_Y)
     for side in (-1, 1):
-        cv.box(cv.top, "Metal5", side * 7.9, TN_TRUNK[0], side * 10.0, TN_TRUNK[1])
-        cv.cuts(cv.top, "Via4", side * 8.4, TN_TRUNK[0], side * 10.0, TN_TRUNK[1])
+        cv.box(cv.top, "Metal5", side * (half + 0.5), TN_TRUNK[0], side * 10.0, TN_TRUNK[1])
+        cv.cuts(cv.top, "Via4", side * (half + 1.0), TN_TRUNK[0], side * 10.0, TN_TRUNK[1])
         cv.stack(cv.top, "Metal4", "TopMetal1", side * 11.0, TP_TRUNK[0], side * 14.0, TP_TRUNK[1])
-        cv.box(cv.top, "TopMetal1", side * 6.5, TP_TRUNK[0], side * 14.0, TP_TRUNK[1])
+        cv.box(cv.top, "TopMetal1", side * (half - 0.9), TP_TRUNK[0], side * 14.0, TP_TRUNK[1])
 
 
 def labels(cv):
