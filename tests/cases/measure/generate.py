@@ -174,7 +174,7 @@ def logistic_startup(final, ring, growth, release):
     return release + growth * np.log(9 * (final / ring - 1))
 
 
-def system_case(tank0=9.8e9, tank1=10.3e9, switch_at=51e-9, ratio=0.5, stop=80e-9):
+def system_case(tank0=9.8e9, tank1=10.3e9, switch_at=61e-9, ratio=0.5, stop=80e-9):
     time = time_grid(stop, 2.5e-12)
     angle = phase(time, [0.0, switch_at], [tank0, tank1])
     columns = {"time": time, **tank(angle, 1.0)}
