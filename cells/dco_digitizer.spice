@@ -13,12 +13,13 @@ xmf nf run_buf vss vss sg13_lv_nmos w=120u l=0.13u ng=40 ; footer, 0.9 ps of lag
 
 * reference, (vdd - vgs) over rppd
 xmh hdr en_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ; off with en
-xrref hdr nref vss rppd w=0.5u l=10u ; 1.2 times the current of 12 um, for the lag at ss
-xmnref nref nref vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ; low density, so the sinks below stay saturated at 0.25 v
+xrref hdr href vss rppd w=0.5u l=12u ; with xrref2 about 50 ua at tt, 0.44 of the former 10 um, into a diode of half the width
+xrref2 href nref vss rppd w=0.5u l=12u ; matches xrref
+xmnref nref nref vss vss sg13_lv_nmos w=4u l=0.13u ; low density, so the sinks below stay saturated at 0.25 v; the mirrors run 10% below their former currents
 xmns vbp nref vss vss sg13_lv_nmos w=20u l=0.13u ng=5 ; pmos replica current
-xmns2 pref nref vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ; feeds the pmos reference
-xmpref pref pref vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ; low density, so xmpm stays saturated 0.25 v below vdd
-xmpm dpm pref vdd vdd sg13_lv_pmos w=48u l=0.13u ng=12 ; nmos replica current
+xmns2 pref nref vss vss sg13_lv_nmos w=4u l=0.13u ; feeds the pmos reference, one unit as xmnref
+xmpref pref pref vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 ; low density, so xmpm stays saturated 0.25 v below vdd
+xmpm dpm pref vdd vdd sg13_lv_pmos w=44u l=0.13u ng=11 ; nmos replica current, 44 um so both edges lag alike at ss 85 c
 
 * replicas, one sixteenth of the inverter
 xmpr dpr vbp vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; sets vbp, same finger as xmp
@@ -72,7 +73,7 @@ xmprs dprs vbp vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8 ; four times xmpr
 xmsrs vbp boost_s dprs vss sg13_lv_nmos w=8u l=0.13u ng=4
 xmnss dnss nref vss vss sg13_lv_nmos w=72u l=0.13u ng=18 ; 3.6 times xmns, sets vbp within 10 mv of its running value
 xmsns vbp boost_s dnss vss sg13_lv_nmos w=40u l=0.13u ng=10
-xmpms dpms pref vdd vdd sg13_lv_pmos w=96u l=0.13u ng=24 ; two times xmpm
+xmpms dpms pref vdd vdd sg13_lv_pmos w=96u l=0.13u ng=24 ; 2.2 times xmpm
 xmsms vbn boost_t dpms vdd sg13_lv_pmos w=8u l=0.13u ng=4
 xmnrs vbn vbn nrfs vss sg13_lv_nmos w=3.5u l=0.13u ng=2 ; two times xmnr, same finger
 xmnrfs nrfs boost_s vss vss sg13_lv_nmos w=15u l=0.13u ng=6

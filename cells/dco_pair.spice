@@ -12,8 +12,8 @@ xrg1 gp1 bias vss rppd w=1u l=4.4u ; 1.2k, 0.5 ns with cc and the gate, so the l
 xrg2 gp2 bias vss rppd w=1u l=4.4u ; 1.2k, 0.5 ns with cc and the gate, so the loop's pole here stays near 300 mhz
 
 * switched tops and bridges, drawn as one row per side sharing their s and vdd strips
-xmt1 s1 g1 vdd vdd sg13_lv_pmos w=64u l=0.13u ng=32 as=12.16p ad=12.16p ps=76.16u pd=76.16u ; gated by xdig1 every cycle, so its gate sets the digitizer's load
-xmt2 s2 g2 vdd vdd sg13_lv_pmos w=64u l=0.13u ng=32 as=12.16p ad=12.16p ps=76.16u pd=76.16u ; matches xmt1, gated by xdig2
+xmt1 s1 g1 vdd vdd sg13_lv_pmos w=48u l=0.13u ng=24 as=9.12p ad=9.12p ps=57.12u pd=57.12u ; gated by xdig1 every cycle, so its gate sets the digitizer's load; 48 um lets the digitizer run 10% less current and still lag less at ss
+xmt2 s2 g2 vdd vdd sg13_lv_pmos w=48u l=0.13u ng=24 as=9.12p ad=9.12p ps=57.12u pd=57.12u ; matches xmt1, gated by xdig2
 xmb1 s1 en_b vdd vdd sg13_lv_pmos w=96u l=0.13u ng=48 as=18.84p ad=18.24p ps=118.84u pd=114.24u ; about 30 ohm, carries the start current while the tops sit near threshold
 xmb2 s2 en_b vdd vdd sg13_lv_pmos w=96u l=0.13u ng=48 as=18.84p ad=18.24p ps=118.84u pd=114.24u ; about 30 ohm, carries the start current while the tops sit near threshold
 

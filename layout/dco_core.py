@@ -68,7 +68,7 @@ VDD_RISER_X = (22.0, 23.0)
 CC_X = (22.2, 37.2)
 EN_B_REACH = 25.0
 PAD_X = (28.0, 31.0)
-G_LINE_X = (36.05, 45.5)
+G_LINE_X = (33.6, 45.5)
 RG_X = 38.0
 CN_X = 39.0
 VSS_HALF = 40.0
@@ -372,7 +372,7 @@ def pmos_pair(cv):
 
 
 def tops(cv):
-    top = {"ng": 32, "d": "s", "g": "g", "s": "vdd"}
+    top = {"ng": 24, "d": "s", "g": "g", "s": "vdd"}
     bridge = {"ng": 48, "d": "s", "g": "en_b", "s": "vdd"}
     row, width, pins = mos_row(cv, "dco_pair_tops", "pmos", [top, bridge], "vdd", well=True)
 

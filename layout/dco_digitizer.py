@@ -127,7 +127,8 @@ def resistor(frame, item):
     if bends == 0:
         height = 0.9
         placement = db.DTrans(0.61, 0.7) * db.DTrans.R270
-        ends = [(0.33, 0.45, 0.33), (length + 0.89, 0.45, length + 0.89)]
+        first = 0.33 + item.get("inset", 0.0)
+        ends = [(0.33, 0.45, first), (length + 0.89, 0.45, length + 0.89)]
     else:
         height = 0.9 + bends * 0.68
         placement = db.DTrans(0.61, height - 0.2) * db.DTrans.R270
@@ -145,9 +146,10 @@ class Row:
     """Two half rows, nmos below on vss and pmos above on vdd, with a channel of Metal2 tracks between them.
 
     Every terminal rises on Metal3 to its net's track, or to a cap's bottom plate for a net in plates.
+    A net in links has no track and is joined on Metal2 at its terminals' own height.
     """
 
-    def __init__(self, name, x0, y0, bottom, top, tracks, plates=None):
+    def __init__(self, name, x0, y0, bottom, top, tracks, plates=None, links=()):
         self.name = name
         self.x0 = x0
         self.y0 = y0
@@ -155,6 +157,7 @@ class Row:
         self.top = top
         self.tracks = tracks
         self.plates = plates or {}
+        self.links = links
         self.track_y = {}
         self.terminals = []
         self.extent = {}
@@ -234,6 +237,8 @@ class Row:
         # terminals up or down to their tracks, or to a plate
         columns = []
         for net, x, y in self.terminals:
+            if net in self.links:
+                continue
             if net in self.plates:
                 end, edge = self.plates[net]
                 plate_stack(pen, x, end, edge)
@@ -246,6 +251,15 @@ class Row:
             pen.box("metal3", x - 0.15, min(y, end) - 0.15, x + 0.15, max(y, end) + 0.15)
             columns.append((x, min(y, end), max(y, end), net))
         check_columns(self.name, columns)
+
+        # linked ends side by side
+        for net in self.links:
+            ends = [(x, y) for name, x, y in self.terminals if name == net]
+            if len(ends) < 2 or len({round(y, 3) for _, y in ends}) > 1:
+                raise RuntimeError(f"{self.name}: linked net {net} needs two or more ends at one height")
+            xs = [x for x, _ in ends]
+            y = ends[0][1]
+            pen.box("metal2", min(xs) - 0.2, y - 0.2, max(xs) + 0.2, y + 0.2)
 
     @staticmethod
     def height(item):
@@ -369,8 +383,8 @@ BIAS_BOTTOM = [
     fet("xmnss", "dnss", "nref", "vss", 72, 18),
     fet("xmsns", "vbp", "boost_s", "dnss", 40, 10),
     fet("xmns", "vbp", "nref", "vss", 20, 5),
-    fet("xmnref", "nref", "nref", "vss", 8, 2),
-    fet("xmns2", "pref", "nref", "vss", 8, 2),
+    fet("xmnref", "nref", "nref", "vss", 4),
+    fet("xmns2", "pref", "nref", "vss", 4),
     tap(),
     fet("xmsr", "vbp", "en", "dpr", 4, 2),
     fet("xmsrs", "vbp", "boost_s", "dprs", 8, 4),
@@ -386,10 +400,11 @@ BIAS_TOP = [
     tap(),
     fet("xmpms", "dpms", "pref", "vdd", 96, 24),
     fet("xmsms", "vbn", "boost_t", "dpms", 8, 4),
-    fet("xmpm", "dpm", "pref", "vdd", 48, 12),
+    fet("xmpm", "dpm", "pref", "vdd", 44, 11),
     fet("xmsm", "vbn", "en_b", "dpm", 4, 2),
-    fet("xmpref", "pref", "pref", "vdd", 16, 4),
-    fet("xmzq", "pref", "en", "vdd", 0.5),
+    fet("xmpref", "pref", "pref", "vdd", 8, 2),
+    # xmzq keeps its place, so its columns stay clear of those of xmsrs below
+    fet("xmzq", "pref", "en", "vdd", 0.5, x=31.64),
     tap(),
     fet("xmprs", "dprs", "vbp", "vdd", 16, 8),
     fet("xmpr", "dpr", "vbp", "vdd", 4, 2),
@@ -417,7 +432,10 @@ LOGIC_BOTTOM = [
     fet("xnbs", "boost_s", "boost_b", "vss", 2),
     fet("xnbt", "boost_t", "boost_s", "vss", 0.6),
     tap(),
-    dict(res("xrref", "hdr", "nref", 10), x=37.5),
+    # hdr rises 0.7 um in from the end, clear of the kd and kx columns coming down from xrkd
+    dict(res("xrref", "hdr", "href", 12), x=36.7, inset=0.7),
+    # ends inside the gate row, so the block keeps its width
+    dict(res("xrref2", "href", "nref", 12), x=50.42),
 ]
 LOGIC_TOP = [
     tap(),
@@ -445,7 +463,7 @@ PINS = ["en", "kick", "vdd", "vss"]
 
 
 def rows():
-    logic = Row("logic", 1.5, 0.05, LOGIC_BOTTOM, LOGIC_TOP, LOGIC_TRACKS)
+    logic = Row("logic", 1.5, 0.05, LOGIC_BOTTOM, LOGIC_TOP, LOGIC_TRACKS, links=["href"])
     gate = Row("gate", GATE_ROW_X, 0.0, GATE_BOTTOM, GATE_TOP, ["gp", "vbp", "boost_s", "gn", "vbn", "boost_b"])
     fast = Row("fast", 0.8, 0.0, FAST_BOTTOM, FAST_TOP, ["out", "nf", "run_buf"])
     bias = Row("bias", 1.5, 0.0, BIAS_BOTTOM, BIAS_TOP, BIAS_TRACKS)
