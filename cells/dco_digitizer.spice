@@ -7,7 +7,7 @@ xrgp vbp gp vss rppd w=0.5u l=12u ; about 6.3k, five times less loss on the tank
 xrgn vbn gn vss rppd w=0.5u l=12u ; matches xrgp
 
 * inverter
-xmp out gp vdd vdd sg13_lv_pmos w=64u l=0.13u ng=24 ; charges the 64 um top, its current set by the replica
+xmp out gp vdd vdd sg13_lv_pmos w=64u l=0.13u ng=24 ; charges the top's gate, its current set by the replica
 xmn out gn nf vss sg13_lv_nmos w=29u l=0.13u ng=10 ; 16.6 times xmnr, so the falling edge keeps pace with the rising one at ss
 xmf nf run_buf vss vss sg13_lv_nmos w=120u l=0.13u ng=40 ; footer, 0.9 ps of lag against 400 um, 3.5 ps at 40 um
 
