@@ -6,6 +6,7 @@ import subprocess
 import sys
 
 from project_config import ROOT, bench, configuration, project_settings, toml_table
+from supply_groups import GroupError, node, split_schematic
 
 OUT = pathlib.Path("build/split")
 
@@ -27,81 +28,19 @@ CORNERS = ["tt_1v20_27c", "ff_1v32_m40c"]
 HELD = 1.2
 
 
-def node(group):
-    return f"vdd_{group}"
-
-
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.rstrip())
-    return lines
-
-
-def ports(cell):
-    path = ROOT / "cells" / f"{cell}.spice"
-    if not path.exists():
-        return None
-    for line in logical_lines(path.read_text()):
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
-            return words[2:]
-    raise SystemExit(f"{path}: no .subckt {cell} line")
-
-
-def instance_cell(words):
-    # the cell of an instance is its last word that is not a parameter
-    for index in range(len(words) - 1, 0, -1):
-        if "=" not in words[index]:
-            return index
-    raise SystemExit(f"instance without a cell: {' '.join(words)}")
-
-
-def split(text, renames, includes, source):
-    group_of = {cell: group for group, cells in GROUPS.items() for cell in cells}
-    lines, used = [], set()
-    for line in logical_lines(text):
-        words = line.split()
-        if not words or line.startswith("*"):
-            lines.append(line)
-            continue
-        key = words[0].lower()
-        if key in (".subckt", ".ends") and len(words) > 1:
-            words[1] = renames.get(words[1], words[1])
-        elif key == ".include":
-            if words[1] not in includes:
-                raise SystemExit(f"{source}: no split copy for the include {words[1]}")
-            words[1] = includes[words[1]]
-        elif key.startswith("x"):
-            position = instance_cell(words)
-            cell = words[position]
-            if cell in renames:
-                words[position] = renames[cell]
-            elif cell in group_of:
-                cell_ports = ports(cell)
-                if len(cell_ports) != position - 1:
-                    raise SystemExit(f"{source}: {words[0]} has {position - 1} nodes, "
-                                     f"{cell} has {len(cell_ports)} ports")
-                words[1 + cell_ports.index("vdd")] = node(group_of[cell])
-                used.add(group_of[cell])
-            elif ports(cell) is not None and "vdd" in ports(cell):
-                raise SystemExit(f"{source}: {words[0]} ({cell}) is in no supply group")
-        lines.append(" ".join(words))
-    return "\n".join(lines) + "\n", used
-
-
 def write(out):
     folder = ROOT / out
     folder.mkdir(parents=True, exist_ok=True)
-    core_copy = str(out / "dco_core_split.spice")
     renames = {"dco_core": "dco_core_split", "dco_top": "dco_top_split"}
+    group_of_cell = {cell: group for group, cells in GROUPS.items() for cell in cells}
 
-    core, used_core = split((ROOT / "cells/dco_core.spice").read_text(), renames, {}, "cells/dco_core.spice")
-    top, used_top = split((ROOT / "cells/dco_top.spice").read_text(), renames, {"cells/dco_core.spice": core_copy},
-                          "cells/dco_top.spice")
+    def group_of(name, cell):
+        return group_of_cell.get(cell)
+
+    core, used_core = split_schematic((ROOT / "cells/dco_core.spice").read_text(), "cells/dco_core.spice", group_of,
+                                      renames)
+    top, used_top = split_schematic((ROOT / "cells/dco_top.spice").read_text(), "cells/dco_top.spice", group_of,
+                                    renames)
     top = ".global " + " ".join(node(group) for group in GROUPS) + "\n" + top
     (folder / "dco_core_split.spice").write_text(core)
     (folder / "dco_top_split.spice").write_text(top)
@@ -122,7 +61,9 @@ def write(out):
             supplies += [f"vsup_{other} {node(other)}_src 0 {value}",
                          f"rsup_{other} {node(other)}_src {node(other)} 0.05"]
         text = deck
-        edits = ((".include cells/dco_top.spice\n", f".include {out / 'dco_top_split.spice'}\n"),
+        # dco_core is a listed cell, so the deck includes the copy of the core beside that of the top
+        edits = ((".include cells/dco_top.spice\n",
+                  f".include {out / 'dco_top_split.spice'}\n.include {out / 'dco_core_split.spice'}\n"),
                  (" dco_top\n", " dco_top_split\n"),
                  (".include benches/ip_load.inc\n", ".include benches/ip_load.inc\n\n" + "\n".join(supplies) + "\n"),
                  ("alterparam vdd = $supply\n", f"alterparam vdd = {HELD}\n  alterparam stepped = $supply\n"))
@@ -158,7 +99,10 @@ def main():
     arguments = parser.parse_args()
 
     out = arguments.out
-    present, post = write(out)
+    try:
+        present, post = write(out)
+    except GroupError as error:
+        raise SystemExit(str(error)) from None
     asked = arguments.groups.split(",")
     unknown = [group for group in asked if group not in GROUPS]
     if unknown:
@@ -169,7 +113,8 @@ def main():
 
     if not arguments.table_only and groups:
         command = ["signoff", "sim", str(out / "pushing_split.toml"), *[f"pushing_{group}" for group in groups],
-                   "--corner", ",".join(corners), "--samples", "0", "-j", str(arguments.jobs), "--out", str(runs)]
+                   "--corner", ",".join(corners), "--schematic", "--samples", "0", "-j", str(arguments.jobs),
+                   "--out", str(runs)]
         print(" ".join(command), flush=True)
         subprocess.run(command, cwd=ROOT)
 
