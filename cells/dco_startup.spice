@@ -4,7 +4,7 @@ xmpb en_b en vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; 0.2 pf of bridge gate in a
 xmnb en_b en vss vss sg13_lv_nmos w=2u l=0.13u ; matches xmpb
 
 * level detector on bias, trips low so that the kick ends only near the start value
-xmpl det bias vdd vdd sg13_lv_pmos w=0.5u l=1u ; weak, puts the trip point near the nmos threshold
+xmpl det bias vdd vdd sg13_lv_pmos w=1u l=0.5u ; weak, puts the trip point near the nmos threshold; four times the former 0.5u/1u, so det and its 13 ff of wire charge within 1 ns at ss
 xmnl det bias vss vss sg13_lv_nmos w=2u l=0.13u ; strong against xmpl
 xmpl2 det_b det vdd vdd sg13_lv_pmos w=1u l=0.13u ; minimum logic
 xmnl2 det_b det vss vss sg13_lv_nmos w=0.5u l=0.13u ; minimum logic

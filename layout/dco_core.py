@@ -84,18 +84,19 @@ START_Y = -44.55
 BANK_Y = -81.5
 LOOP_Y = -123.6
 
-# Metal4 lanes between the centre and the start-up, top down (y1, y2)
-LANES = {"vss": (-9.8, -8.6), "vdd": (-11.5, -10.3), "en": (-12.5, -12.0), "kick": (-13.5, -13.0),
-         "bias": (-14.5, -14.0), "pre": (-15.5, -15.0)}
+# Metal4 lanes between the centre and the start-up, top down (y1, y2); bias runs between the rails,
+# because beside pre, en and kick it took their steps through 90 fF and the loop crept for 20 ns after
+LANES = {"vss": (-9.8, -8.6), "bias": (-10.8, -10.3), "vdd": (-12.5, -11.3), "en": (-13.5, -13.0),
+         "kick": (-14.5, -14.0), "pre": (-15.5, -15.0)}
 
 # Metal5 columns right of the digitizer and the bank row (x1, x2)
-COLUMNS = {"vss": (150.0, 152.0), "vdd": (152.8, 154.8), "en": (155.6, 156.2), "bias": (157.0, 157.6),
+COLUMNS = {"vss": (150.0, 152.0), "bias": (152.8, 153.4), "vdd": (154.2, 156.2), "en": (157.0, 157.6),
            "pre": (158.4, 159.0), "kick": (159.8, 160.4)}
 
 # Metal4 buses above the digitizers and below the loop
 TOP_BUSES = {"vss": (70.2, 71.4), "vdd": (72.0, 74.0), "en": (74.6, 75.1), "kick": (75.7, 76.2)}
 LOOP_LANES = {net: (LOOP_Y + y1, LOOP_Y + y2) for net, (y1, y2) in
-              {"vss": (-94.2, -93.0), "vdd": (-95.9, -94.7), "en": (-96.9, -96.4), "bias": (-97.9, -97.4),
+              {"vss": (-94.2, -93.0), "bias": (-95.2, -94.7), "vdd": (-96.9, -95.7), "en": (-97.9, -97.4),
                "pre": (-98.9, -98.4)}.items()}
 
 # TopMetal2 tank columns from the loop through the bank row's lines to the trunks, tp left and tn right

@@ -41,7 +41,7 @@ HOLD_CAP = dict(type="cap", name="xch", top="dh", bottom="vss", size=9.0)
 PMOS_ROW = [
     WELL_TIE,
     mos("xmpb", "p", 4, 0.13, 2, "en_b", "en", "vdd"),
-    mos("xmpl", "p", 0.5, 1, 1, "det", "bias", "vdd"),
+    mos("xmpl", "p", 1, 0.5, 1, "det", "bias", "vdd"),
     mos("xmpl2", "p", 1, 0.13, 1, "det_b", "det", "vdd"),
     mos("xmpy1", "p", 1, 0.13, 1, "rel", "det_b", "vdd"),
     mos("xmpy2", "p", 1, 0.13, 1, "rel", "hold_b", "vdd"),
