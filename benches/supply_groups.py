@@ -64,17 +64,28 @@ def unplaced(words, source):
         raise GroupError(f"{source}: {words[0]} is on {SUPPLY} and in no supply group")
 
 
-def split_schematic(text, source, group_of, renames):
-    """Moves the supply port of every instance that group_of(name, cell) names to that group's node."""
-    lines, used = [], set()
+def statements(text, renames):
+    """Each logical line with its words and lower-case key, cell names renamed; comments and blanks have no words."""
     for line in logical_lines(text):
         words = line.split()
         if not words or line.startswith("*"):
-            lines.append(line)
+            yield line, None, None
             continue
         key = words[0].lower()
         if key in (".subckt", ".ends") and len(words) > 1:
             words[1] = renames.get(words[1], words[1])
+        yield line, words, key
+
+
+def split_schematic(text, source, group_of, renames):
+    """Moves the supply port of every instance that group_of(name, cell) names to that group's node."""
+    lines, used = [], set()
+    for line, words, key in statements(text, renames):
+        if words is None:
+            lines.append(line)
+            continue
+        if key in (".subckt", ".ends"):
+            pass
         elif key == ".include":
             raise GroupError(f"{source}: no split copy for the include {words[1]}")
         elif key.startswith("x"):
@@ -124,14 +135,12 @@ def assign(nets, prefixes, owned):
 def split_extracted(text, source, prefixes, owned, renames):
     """Moves every supply terminal of each device that conducts from the supply to its block's node; capacitors stay."""
     lines, used, faults = [], set(), []
-    for line in logical_lines(text):
-        words = line.split()
-        if not words or line.startswith("*"):
+    for line, words, key in statements(text, renames):
+        if words is None:
             lines.append(line)
             continue
-        key = words[0].lower()
-        if key in (".subckt", ".ends") and len(words) > 1:
-            words[1] = renames.get(words[1], words[1])
+        if key in (".subckt", ".ends"):
+            pass
         elif not key.startswith("."):
             nets, stores = element_nets(words)
             if nets is None and SUPPLY in words[1:]:

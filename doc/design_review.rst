@@ -232,3 +232,85 @@ The reworked core missed startup at both ss corners and gave amplitude_loop no f
      - medium
      - The envelope benches (states, startup, amplitude_loop) run at 2 ps steps, which moves the lag, amplitude, power and start-up time by at most 0.3% and the overshoot at tt from 0.40 to 0.42%, each towards its limit; the system run is 80 ns with the band switch at 51 ns; the benches with rows are listed longest first. The benches that measure a frequency (tuning, pushing, system, noise) kept 1 ps, because with gear at 2 ps every frequency reads 0.33 to 0.41% lower and the pushing moved by up to 19 MHz/V in either direction. CI then took 2,261 s at the landing of d315bb1. All benches now integrate with the trapezoidal method, whose error on a resonance is a quarter of gear's, and the frequency benches step at 2 ps: they read every frequency as gear did at 1 ps, to 0.0002% on four tuning states, at about half the CPU time (doc/notes, "measure: the time step reads the frequency low, and trapezoidal integration at 2 ps reads it as gear does at 1 ps").
      - ``signoff sim`` of every bench at every corner and of the ten mismatch samples with trap (build/trap): the same met and pending rows as the gear runs, tuning within 0.1% and pushing within 10 MHz/V of them. CI's run of ae7d9bb on a clean clone took 1,735 s on 8 cores and ended SIGNOFF OPEN with the same rows (README, "CPU time").
+
+Fourth review: the drawn core in the benches
+--------------------------------------------
+
+The core is drawn as one layout (``layout/dco_core.py``), checked by the kit's DRC deck, LVS and the project's rule script, extracted with capacitance only, and simulated in every bench of both configurations. The plan was read again for faults between the remaining parts, which raised R21 to R25, and the reworked core's review named seven repairs (D1 to D7). Figures in this section come from the extracted core in ``signoff run`` of commit 735b83a on 8 cores (build/signoff/pre2, 2026-12-25), unless the row names another run. The README's results table holds the same run beside the schematic's figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by, and result
+   * - D1
+     - The tank wiring of the first drawing (246 and 250 fF on tp and tn against 20 fF a node estimated) took cover_high to 10.067 GHz at ss_1v08_85c, and the schematic's coverage was off centre (0.6% above 10.4 GHz at ss, 2.3% below 9.6 GHz at ff).
+     - high
+     - The trim cap is sized on the extracted core: 12.9 um, 250 fF differential, for equal margins at ss and ff (doc/notes, "dco_core: the trim cap sized on the extracted core").
+     - Rows cover_high and cover_low on the extracted core: 10.52 GHz at ss_1v08_85c and 10.53 GHz at ss_1v08_m40c (1.18 and 1.26% over 10.4 GHz), 9.499 GHz at ff_1v32_m40c (1.06% under 9.6 GHz); range_overlap 1.685 steps at worst (ss_1v08_85c).
+   * - D2
+     - Power at tt was 23.44 mW on the schematic and 23.83 mW on the first extraction, against 23.0 mW for the drawn core.
+     - high
+     - 48 um tops, and the digitizer's reference and PMOS diode branches at half their current, so its mirrors and inverter run 10% lower; the loop makes up the tops' larger drop (doc/notes, "dco_core: power at typical above 22.5 mW"). A lower set point was tried and refused: the loop regulates at both ss corners too, and the amplitude at ss_1v08_m40c fell to 0.596 V. ``make power-split`` prints each block's power from the states bench.
+     - Row power on the extracted core: 22.07 mW at tt (1.9 mW under the row). ``make power-split NETLIST=extracted`` gives each block's share (README).
+   * - D3
+     - The digitizers' output lines g1 and g2 switch every cycle and count in both the lag and the power; the first drawing put 38.6 and 39.0 fF of wiring on them.
+     - medium
+     - Each digitizer sits against its top, with the neutralising caps beside the g lines: 31.0 fF on each.
+     - Row digitizer_lag on the extracted core: 16.86 ps at ss_1v08_85c, the worst corner. Row core_lag in ``signoff/dco_core.toml``: 16.86 ps at ss_1v08_85c (``signoff run`` of 735b83a).
+   * - D4
+     - CI would take 37 minutes or more once the core is extracted (R21).
+     - high
+     - See R21.
+     - See R21.
+   * - D5
+     - The layout scripts repeated their box, via-stack and PCell helpers in every block script (12 pairs in ``duplicates``).
+     - low
+     - One pen in ``layout/kit.py``; each block script keeps its tables and drawing order.
+     - KLayout's LayoutDiff at zero tolerance: the core and all four blocks identical before and after. ``duplicates`` lists 6 pairs in layout/, all device tables or floor-plan constants.
+   * - D6
+     - dco_pair still said the tops were held at 64 um until the digitizer was final, and the digitizer's inverter said it charged the 64 um top.
+     - low
+     - Both comments now give the reason for the size.
+     - Reading of cells/dco_pair.spice and cells/dco_digitizer.spice.
+   * - D7
+     - amplitude_loop has no figure at ss_1v08_85c on the schematic.
+     - high
+     - Left pending until the whole specification is built; the reading of the waveforms at that corner is in its note for the next attempt.
+     - On the extracted core amplitude_loop has no figure at ss_1v08_85c (2.49 mV in the last 2 ns before the second step), and none at ss_1v08_m40c either, where the envelope still creeps before the first step (doc/notes, "dco_core: on the extracted core the envelope still creeps 28 ns after enable at ss_1v08_m40c"). Both stay in signoff/pending.
+   * - R21
+     - CI passes 30 minutes once the extracted core, core_lag, the model bench and three more faults are in (about 17,700 CPU s, estimate).
+     - high
+     - KLU on the transient benches (not on noise), the two configurations side by side, the layout fault aimed at lvs and the circuit fault at the states bench.
+     - ``signoff run`` of 735b83a on 8 cores: 1,209 s for dco.toml with its fault (128 s of it), the fault on the states bench only; the layout fault is caught by lvs in 7 s. CI's time and the projection with the model bench are in the README (CPU time).
+   * - R22
+     - With the core extracted nothing loads tp and tn outside it; dco_top's route estimate sat on the buffer's outputs.
+     - high
+     - dco_top carries 10 fF a node on tp and tn for about 40 um of TopMetal2 to the inductor and 50 um of Metal5 to the buffer, and keeps 5 fF a node from the buffer to the divider as its own line. The trim was sized with it in place.
+     - Rows cover_low and cover_high on the extracted core (D1).
+   * - R23
+     - The startup bench probed xdut.xcore.xloop.pb, which the flat extraction names xloop_pb.
+     - high
+     - The loop's reference is a port of dco_amplitude_loop, on the core-level net loop_ref, and dco_top no longer includes the core's schematic.
+     - Row startup on the extracted core at every corner: 6.71 ns at tt, 10.55 ns at ss_1v08_85c and 1.66 ns at ff. At ss_1v08_m40c the run measures, and the measure refuses the envelope as not settled (see D7), not a missing probe.
+   * - R24
+     - The amplitude row is read at tp and tn; the buffer's gates see less through their coupling caps.
+     - low
+     - The README gives both.
+     - States bench with the buffer's gates probed (build/exp/gates, extracted first drawing, b0_c00): the gates see 0.57 of the tank's swing at tt and 0.61 at ss_1v08_85c.
+   * - R25
+     - The system bench said band 1 is taken at 51 ns; dco_ctrl takes it at 61 ns, after its hold of three reference edges, and the second window opened while the loop re-settled.
+     - low
+     - The second window is 72 to 80 ns. The first is 42 to 60 ns, 20 ns after enable, because at ss_1v08_85c the extracted core's divider still ran 0.4% slow from 34 to 38 ns.
+     - System bench at tt on the extracted core (build/trim/w12.8/system): the tank reads 10.264, 10.283, 10.290 and 10.292 GHz in 4 ns windows from 62 ns, so it is within 0.02% of its final value from 70 ns. Rows function_tt and function: 5.815% at tt and 5.331% at worst (ff), met.
+
+The extracted core changed these earlier findings:
+
+- The amplitude where the loop regulates is about 10% higher than on the schematic (0.896 against 0.807 V at tt). Each detector's gate carries about 7 fF of wiring to the rails against its 54 fF coupling cap, so the detector reads less of the swing, while the replica's gate, fed by two caps, loses less. This raised the pair's power at tt (``make power-split`` on both netlists, README) and the pushing (R10) from about 170 to 213 MHz/V at tt and 228 MHz/V at ff, still within the row. It also lowers the frequency at ff, which widens the coverage margins of D1 (doc/notes, "dco_amplitude_loop: the extracted detector reads less of the swing").
+- The lag (R13) is lower on the extracted core than on the schematic at every corner (README). The digitizer's new bias and 48 um tops (D2) and the shorter g lines (D3) account for part of it on both; the rest was not split by cause.
+- The top of R16 is now 48 um (D2).
+- L5 (the supply limiting the amplitude at ss_1v08_85c): on the extracted core the amplitude there is 0.729 V and amplitude_loop still has no figure. At ss_1v08_m40c the extracted core now misses both startup and amplitude_loop, which the schematic met (D7).

@@ -64,18 +64,19 @@ Every row that is not met, and every part that is not built yet (the drawn core'
 
 ## Layout
 
-`layout/dco_core.py` draws the whole core with klayout.db and the kit's PCells. `make layout` runs it (`KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/dco_core.py`, which writes `build/layout/dco_core.gds`) and then the rule script, and `make layout-png` writes the picture below with `layout/plot_core.py`. The pair, tops, bridges and tank capacitors sit at the centre, the two digitizers mirrored either side, the start sequence with its kick pair below, then the bank row (the 15 fine units interleaved about the range switch), and the amplitude loop at the bottom with its detectors side by side on the centre line. Each block has its own script in `layout/`. The core is 92,173 um2.
+`layout/dco_core.py` draws the whole core with klayout.db and the kit's PCells, one script a block and one pen (`layout/kit.py`) for the boxes, via stacks and PCells. `make layout` draws `build/layout/dco_core.gds` and runs the rule script, `make extract` then extracts it with `signoff extract` and merges the fingers, and `make layout-png` redraws the picture below with `layout/plot_core.py`. The pair, tops, bridges, tank caps and trim cap sit at the centre, each digitizer against its top with the neutralising caps beside the g lines, the start sequence with its kick pair below, then the bank row (the 15 fine units interleaved about the range switch), and the amplitude loop at the bottom with its detectors side by side on the centre line. `bias` runs between the vss and vdd lanes. The core is 91,791 um2. The inductor, buffer, divider and bias stay schematic.
 
-| Check, on the layout scripts as committed with this table (2026-12-25) | Result |
+| Check, in `make test` | Result, on the drawing as committed with this table |
 |---|---|
-| the kit's KLayout deck (`run_drc.py`, one thread, without density) | 0 errors |
-| `signoff run` of a scratch configuration of kind analog, `--only drc,lvs,pex` | drc, lvs and pex pass; 402 devices match the schematic without its estimated wire loads |
+| the kit's KLayout deck, through signoff's drc (one thread, without density) | 0 errors |
+| signoff's lvs (Magic and Netgen) | match: 287 transistors and the schematic's resistors and caps |
+| signoff's pex, capacitance only | 1,964 wiring capacitors; 243.0 and 245.4 fF on tp and tn, 31.0 fF on each of g1 and g2 |
 | `layout/check_rules.py` (LU.b and the wide-line spacing rules) | 12 of 12 pass; the farthest N+ lies 13.6 um from a tie |
-| extracted wiring on tp and tn | 246.3 and 250.4 fF, against the 20 fF a node that `cells/dco_core.spice` estimates |
+| planted layout fault dco_core_g2_via (`tests/faults`, the vias from xdig2's output to the g2 line left out) | caught by lvs |
 
 ![The drawn core](doc/dco_core_layout.png)
 
-The extracted core is not yet in the benches of `signoff/dco.toml`, so every figure of the results is from the schematic. Its first runs, through scratch configurations, are in doc/notes ("dco_core: the extracted core counts shared junctions twice, and its wiring lowers the tuning range"): cover_high falls to 10.067 GHz at ss_1v08_85c, so the trim cap and the tank wiring must shrink before the extracted core replaces the schematic one. Magic extracts each finger as its own transistor (1,413 in the core against 288 in the schematic); `layout/merge_fingers.py` merges them back to 287 devices (two pairs of parallel schematic devices become one each), to be simulated through signoff's `extracted` key. The density and antenna rules were not run.
+Every figure marked extracted comes from the merged netlist. Magic writes each finger as its own transistor (1,387 in the core) and gives a diffusion that two fingers share to one of them, with as=0 or ad=0 on the other. The kit's MOS subcircuit reads as=0 as no layout data and computes those junctions itself, so signoff's own per-finger netlist counts every shared junction twice: it read 4.5 to 6% low in frequency and ran 5.5 times slower than the schematic on the first drawing. `make extract` runs `signoff extract` with `layout/extract.toml`, which names the layout but no `extracted` netlist (signoff refuses to extract while the file that the `extracted` key names is missing), and `layout/merge_fingers.py` merges each transistor's fingers into one device with the summed areas (287 transistors), which both configurations give to signoff through the `extracted` key. signoff checks that it matches the schematic and keeps Magic's capacitance. The core's own wire estimates are gone from the cells; dco_top keeps an estimate of the route from the core to the inductor and the buffer (10 fF a node on tp and tn) and from the buffer to the divider (5 fF a node). The density and antenna rules were not run.
 
 ## Corner crossings
 
@@ -98,21 +99,22 @@ Two commands do all the work on a fresh machine, from the project's root:
 
 | Command | What it does |
 |---|---|
-| `make` | builds the logic, checks the generated bank, runs every bench of the whole IP at typical and prints the results table (`build/typical/spec/table.md`) |
-| `make test` | what CI runs: the measurement tests, the logic compiled in Icarus and linted in Verilator, the bank check, and `signoff run` on each configuration in `signoff/`, then prints `signoff/pending` |
+| `make` | builds the logic, checks the generated bank, draws and extracts the core, runs every bench of the whole IP at typical and prints the results table (`build/typical/spec/table.md`) |
+| `make test` | what CI runs: the measurement, layout and supply-split tests, the logic compiled in Icarus and linted in Verilator, the bank check, the core drawn and checked by the rule script (`make layout`), extracted and merged (`make extract`), and `signoff run` on both configurations in `signoff/` side by side, then prints `signoff/pending` |
 
-`make corners` runs each bench at each corner on its own and keeps its CPU time, and `make results` prints the results table from those runs and from the mismatch run of tuning in `build/mismatch`. Two design runs stay outside CI: `make pushing-split` steps the supply of one group of blocks at a time on the pushing bench, and `make crossings` runs each block's shortest bench at the corner crossings that the locked corners leave out. `bash .ci/run` installs the packages that the project uses (make, rsync, patch, NumPy, pytest and KLayout's Python module) and calls `make test`. `JOBS` sets the number of parallel simulations (default: all cores).
+`make corners` runs each bench at each corner on its own on the extracted core and keeps its CPU time; `make corners VIEW=schematic` does the same with the core's schematic (build/corners_schematic). `make results` prints the results table from those runs. Three design runs stay outside CI: `make power-split` prints each block's power from the states bench at tt and ff (`NETLIST=extracted` for the drawn core), `make pushing-split` steps the supply of one group of blocks at a time on the pushing bench, and `make crossings` runs each block's shortest bench at the corner crossings that the locked corners leave out. `make layout-png` redraws the picture of the core. `bash .ci/run` installs the packages that the project uses (make, rsync, patch, NumPy, pytest and KLayout's Python module) and calls `make test`. `JOBS` sets the number of parallel simulations (default: all cores).
 
 The project needs these tools, which come with the machine and are not installed by CI:
 
 | Tool | Use |
 |---|---|
-| signoff | the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. |
+| signoff | the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`. It also extracts the drawn core (`signoff extract`). |
 | ngspice 45 | every bench, one thread a run (`set num_threads=1`) |
-| IHP SG13G2 kit under `$PDK_ROOT` | models, cap_cmim, rppd and the standard cells that drive the bank in the system bench |
+| IHP SG13G2 kit under `$PDK_ROOT` | models, PCells, the KLayout DRC deck, cap_cmim, rppd and the standard cells that drive the bank in the system bench |
 | Icarus Verilog and Verilator | the logic, in the system bench through d_cosim, and its lint |
 | Python 3 with NumPy | the measurement (`measure/`) |
 | KLayout 0.30 with the kit's PCells | the layout scripts in `layout/`, run with `klayout -zz -r`, and the rule script, run with Python's klayout module |
+| Magic and Netgen | extraction and LVS, run by signoff |
 
 ## Layout of the project
 
@@ -120,12 +122,12 @@ The project needs these tools, which come with the machine and are not installed
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block, with the reason for each size beside the device. `dco_fine_bank.spice` is generated by `cells/gen_banks.py`, and `make banks` fails when they differ. |
 | `rtl/` | `dco_ctrl.sv`, the control logic |
-| `benches/` | one plain ngspice deck a bench, and the scripts of the design runs (`split_supplies.py`, `crossings.py`, `results_table.py`) |
+| `benches/` | one plain ngspice deck a bench, and the scripts of the design runs (`power_split.py` and `split_supplies.py` on the shared `supply_groups.py`, `crossings.py`, `results_table.py`) |
 | `measure/` | period, envelope, start-up, lag, pushing and Leeson measurement on ngspice wrdata files |
-| `signoff/` | `dco.toml` (kind models), the locked limits and `pending` |
-| `layout/` | the drawn core's scripts (`dco_core.py` and one file a block, drawn so far in part), the rule script `check_rules.py` (LU.b and the wide-line spacing rules) and `merge_fingers.py`, which merges the fingers of an extracted MOS back into one device |
-| `tests/` | measurement tests, with their generated cases in `tests/cases/`, the tests of the rule script (which write their layouts into `build/tests/`) and of the finger merge, and the planted faults in `tests/faults/` |
-| `doc/` | design review and design notes |
+| `signoff/` | `dco.toml` (kind models, every row of the whole IP), `dco_core.toml` (kind analog, the drawn core and core_lag), the locked limits and `pending` |
+| `layout/` | the drawn core (`dco_core.py`, one script a block and one pen in `kit.py`), the rule script `check_rules.py` (LU.b and the wide-line spacing rules), `merge_fingers.py`, which merges the fingers of an extracted MOS back into one device, and `extract.toml`, the configuration that `make extract` gives to `signoff extract` |
+| `tests/` | measurement tests, with their generated cases in `tests/cases/`, the tests of the rule script (which write their layouts into `build/tests/`), of the finger merge and of the supply groups, and the planted faults in `tests/faults/` |
+| `doc/` | design review, design notes and the picture of the core |
 
 ## Benches
 
@@ -133,10 +135,11 @@ The project needs these tools, which come with the machine and are not installed
 |---|---|---|
 | tuning | enable, 20 ns, then all 32 states, each measured over 1.25 ns after a 1.0 ns wait for the amplitude loop | f_min_ghz, f_max_ghz, overlap_steps, step_min_mhz, step_max_mhz |
 | states | enable, 20 ns, then band and code at 0 and 15, 5 ns each, at 2 ps steps | lag_max_ps, vdiff_min_v, power_mw |
+| core_lag (`signoff/dco_core.toml`) | the extracted core alone with the inductor, buffer, divider and bias as schematic loads, enable, 20 ns, then band and code at 0 and 15, 2.25 ns each, 30 ns | lag_max_ps |
 | pushing | the four extreme states at 1.14, 1.20 and 1.26 V | push_max_mhz_per_v (largest slope between adjacent supply points) |
 | startup | enable from the pin at 2 ns, off at 30 ns, on again at 40 ns, code 8, low band, at 2 ps steps | startup_ns, second start, swing and current with enable low, DC of g1 and g2 |
 | noise | AC of the loaded tank and .noise of the core | pn_1mhz_dbc (Leeson estimate, no flicker corner) |
-| system | the whole IP under dco_ctrl in d_cosim, enable at 22 ns, band 1 taken at 51 ns, 80 ns, windows 34 to 50 ns and 62 to 80 ns | range_shift_pct on the divider output, which must run at half the tank frequency |
+| system | the whole IP under dco_ctrl in d_cosim, enable at 22 ns, band 1 asked at 45 ns and taken at 61 ns after the logic's hold, 80 ns, windows 42 to 60 ns (20 ns after enable) and 72 to 80 ns (after the loop re-settles from the band step) | range_shift_pct on the divider output, which must run at half the tank frequency |
 | amplitude_loop | code 8, low band, amp_low raised at 34 ns and lowered at 56 ns through a kit inverter, 78 ns at 2 ps steps | overshoot_pct (the worse of both steps, relative to the step), settled amplitudes and 2% settling times |
 | digitizer | one digitizer from a 10.75 GHz sine of 0.33 V peak through 30 ohm into one top's gate, then its release from kick | lag, power, release shift, current with en low (no row) |
 | varactor | the fine bank in both states under a tank-like swing at 1.14, 1.20 and 1.26 V | capacitance and Q a node (no row) |
