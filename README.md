@@ -29,38 +29,68 @@ The NMOS pair is cross-coupled at DC, so the tank's common mode is its VGS. The 
 
 ## Results
 
-Every figure is from the schematic of commit ae7d9bb, in CI's `signoff run` on a clean clone (`bash .ci/run` with an empty HOME and a copy of shared beside it, 2026-12-25), printed by `python3 benches/results_table.py --signoff build/signoff/dco` in that clone. The mismatch rows are the worst of the ten fixed-seed samples at typical. "no value" means that the bench's measurement refused the run; its reason stands below and in `signoff/pending`. The core's layout is drawn (see Layout) but not yet simulated, so no figure comes from an extracted netlist.
+Every figure outside the parentheses is from the drawn core, extracted and merged (see Layout), in the `signoff run` of signoff/dco.toml of commit 735b83a on this machine (build/signoff/pre2, 2026-12-25), printed by `python3 benches/results_table.py --signoff build/signoff/pre2 --beside build/corners_schematic,build/mismatch_schematic`. The figure in parentheses is the core's schematic at the same commit, from `make corners VIEW=schematic` and the ten mismatch samples of tuning with `--schematic` (build/corners_schematic, build/mismatch_schematic). The mismatch rows are the worst of the ten fixed-seed samples at typical. "no value" means that the bench's measurement refused the run; its reason stands below and in `signoff/pending`.
 
-| Row | Limit | tt_1v20_27c | ss_1v08_85c | ss_1v08_m40c | ff_1v32_m40c | Status |
+| Row | Limit | tt_1v20_27c | ss_1v08_85c | ss_1v08_m40c | ff_1v32_m40c | Status, extracted |
 |---|---|---|---|---|---|---|
-| cover_low | at most 9.6 GHz | 9.247 | 9.102 | 9.083 | 9.378 | met |
-| cover_high | at least 10.4 GHz | 10.62 | 10.46 | 10.46 | 10.76 | met |
-| range_overlap | at least 1 steps | 3.133 | 1.859 | 2.042 | 3.737 | met |
-| fine_monotonic | at least 0 MHz | 41 | 39.57 | 41 | 43.45 | met |
-| fine_step | at most 90 MHz | 62.3 | 57.78 | 59.42 | 73.71 | met |
-| fine_monotonic_mismatch | at least 0 MHz | 40.32 (worst of 10) |  |  |  | met |
-| fine_step_mismatch | at most 90 MHz | 62.76 (worst of 10) |  |  |  | met |
-| digitizer_lag | at most 20 ps | 15.96 | 18.99 | 18.44 | 12.93 | met |
-| pushing | at most 250 MHz/V | 163.5 | 134.1 | 72.14 | 174.1 | met |
-| startup | at most 20 ns | 4.438 | 7.424 | 6.92 | 1.176 | met |
-| amplitude | at least 0.6 V | 0.8079 | 0.6609 | 0.6972 | 0.8621 | met |
-| amplitude_loop | at most 20 % | 0.4781 | no value | 0.5365 | 0.2233 | missed |
-| power | at most 24 mW | 23.44 |  |  |  | met |
-| phase_noise | at most -100 dBc/Hz | -112.6 |  |  |  | met (stretch) |
-| function_tt | at least 3 % | 6.19 |  |  |  | met |
-| function | at least 3 % | 6.19 | 6.625 | 6.711 | 5.767 | met |
-| model_agreement | at most 0.5 % | not run | not run | not run | not run | not built |
-| logic_bench | at most 0 | not run |  |  |  | not built |
-| logic_reset | at most 0 | not run |  |  |  | not built |
-| flow_setup | at least 0 ns | not run |  |  |  | not built |
-| flow_hold | at least 0 ns | not run |  |  |  | not built |
-| flow_route | at most 0 | not run |  |  |  | not built |
+| model_agreement | at most 0.5 % | not run (not run) | not run (not run) | not run (not run) | not run (not run) | not built |
+| function_tt | at least 3 % | 5.815 (7.04) |  |  |  | met |
+| function | at least 3 % | 5.815 (7.04) | 6.252 (7.579) | 6.33 (7.646) | 5.331 (6.462) | met |
+| pushing | at most 250 MHz/V | 213.2 (160) | 160.7 (129.7) | 83.52 (116.9) | 228.5 (170.2) | met |
+| cover_low | at most 9.6 GHz | 9.383 (9.661) | 9.253 (9.532) | 9.238 (9.509) | 9.499 (9.777) | met |
+| cover_high | at least 10.4 GHz | 10.66 (11.28) | 10.52 (11.14) | 10.53 (11.14) | 10.79 (11.39) | met |
+| range_overlap | at least 1 steps | 3.09 (3.131) | 1.685 (1.936) | 1.874 (2.075) | 4.258 (3.595) | met |
+| fine_monotonic | at least 0 MHz | 39.62 (47.23) | 37.34 (45.7) | 39.09 (47.29) | 41.72 (49.73) | met |
+| fine_step | at most 90 MHz | 57.07 (75.18) | 52.97 (70.33) | 54.72 (72.56) | 60.59 (90.65) | met |
+| fine_monotonic_mismatch | at least 0 MHz | 38.79 (worst of 10) (46.48 (worst of 10)) |  |  |  | met |
+| fine_step_mismatch | at most 90 MHz | 57.46 (worst of 10) (76.68 (worst of 10)) |  |  |  | met |
+| amplitude_loop | at most 20 % | 0.7124 (0.4255) | no value (no value) | no value (0.3097) | 0.2565 (0.2052) | missed |
+| startup | at most 20 ns | 6.712 (2.537) | 10.55 (6.572) | no value (6.161) | 1.664 (1.006) | missed |
+| digitizer_lag | at most 20 ps | 13 (14.75) | 16.86 (17.6) | 16.17 (17.63) | 10.4 (11.93) | met |
+| amplitude | at least 0.6 V | 0.8942 (0.8066) | 0.729 (0.6878) | 0.7898 (0.697) | 0.964 (0.8499) | met |
+| power | at most 24 mW | 22.07 (21.43) |  |  |  | met |
+| phase_noise | at most -100 dBc/Hz | -113.3 (-111.8) |  |  |  | met (stretch) |
+| logic_bench | at most 0 | not run (not run) |  |  |  | not built |
+| logic_reset | at most 0 | not run (not run) |  |  |  | not built |
+| flow_setup | at least 0 ns | not run (not run) |  |  |  | not built |
+| flow_hold | at least 0 ns | not run (not run) |  |  |  | not built |
+| flow_route | at most 0 | not run (not run) |  |  |  | not built |
 
-That run ended SIGNOFF OPEN. amplitude_loop has no value at ss_1v08_85c, where the envelope still moves 1.77 mV in the 2 ns before the second step against about 1.0 mV allowed, because the supply limits the amplitude near the loop's set point there. It stays pending after three recorded attempts (doc/notes, "dco_amplitude_loop: detector and reference still settling 20 ns after enable"). Every other locked row is met at every corner.
+The schematic has no tank wiring, while the extracted core carries about 245 fF a node on tp and tn, and the trim is sized for the drawn core. So the schematic reads every frequency about 3% high, and its cover_low (9.661 GHz at tt, 9.777 GHz at ff) and fine_step at ff (90.65 MHz) miss their limits. The rows are judged on the drawn core, and the schematic's figures stand beside them for comparison. The schematic's amplitude is lower and its start-up faster, for the reason given below.
 
-The states bench draws about 33 mW at ff_1v32_m40c, where no row bounds the power. The planted fault digitizer_footer_width (tests/faults), a digitizer footer drawn at 24 um where 120 um is meant, fails digitizer_lag at every corner in that run (faults: 1 of 1 passed). `make pushing-split` splits the pushing by supply group (doc/notes, "dco_core: pushing split by supply group"); it was run on the loop of 3fd6981 and not again on the loop as it is now.
+The drawn core's own row, core_lag in signoff/dco_core.toml (the extracted core alone with the inductor, buffer, divider and bias as its load), is 16.86 ps at worst (ss_1v08_85c) against 20 ps, in the `signoff run` of signoff/dco_core.toml of commit 735b83a; that run passed drc, lvs, pex and its planted layout fault (SIGNOFF PASS).
 
-Every row that is not met, and every part that is not built yet (the drawn core's configuration and benches, the model, the logic bench, the OpenROAD flow, three of the planted faults and the datasheet), stands in `signoff/pending` with its figure and reason. The design review, with a run for each finding, is in `doc/design_review.rst`, and each design failure met so far has a note in `doc/notes/`.
+Two rows have no figure at one or two corners on the extracted core, and both stand in `signoff/pending` with their attempts:
+- startup and amplitude_loop at ss_1v08_m40c. The extracted detector reads less of the swing (below), so the loop's target there lies only about 7% under the envelope at full current, and the envelope still creeps 28 ns after enable (doc/notes, "dco_core: on the extracted core the envelope still creeps 28 ns after enable at ss_1v08_m40c", four attempts). The schematic meets both there.
+- amplitude_loop at ss_1v08_85c, where the supply limits the amplitude near the loop's set point, on the schematic too (doc/notes, "dco_amplitude_loop: detector and reference still settling 20 ns after enable", three attempts).
+
+Every other locked row is met at every corner on the extracted core. The rows that moved most from the schematic:
+- amplitude is 6 to 13% higher, because each detector's gate carries about 7 fF of wire to the rails against its 54 fF coupling cap (doc/notes, "dco_amplitude_loop: the extracted detector reads less of the swing"). The pushing follows at tt and ff: 228.5 MHz/V at ff against the row's 250 MHz/V and 170.2 MHz/V on the schematic.
+- digitizer_lag is lower on the extracted core at every corner.
+
+The amplitude row is the differential peak at the buffer's input pins, tp and tn. The buffer's gates see about 0.57 of it at tt and 0.61 at ss_1v08_85c through their 38 fF coupling caps (states bench with the gates probed, first drawing, build/exp/gates).
+
+The trim cap is 12.9 um, 250 fF differential, sized on the extracted core (doc/notes, "dco_core: the trim cap sized on the extracted core"). The coverage margins are 1.18% over 10.4 GHz at ss_1v08_85c (10.523 GHz) and 1.26% at ss_1v08_m40c (10.531 GHz), and 1.06% under 9.6 GHz at ff_1v32_m40c (9.499 GHz). range_overlap is at least 1.685 steps (ss_1v08_85c).
+
+The power row is met with 1.9 mW to spare at typical. `make power-split NETLIST=extracted` (build/power_split/extracted, the extracted core's transistors on each block's own supply meter, b0_c00, where the power peaks) gives:
+
+| Block | tt_1v20_27c, mW | ff_1v32_m40c, mW |
+|---|---|---|
+| pair, tops and bridges | 6.72 | 7.43 |
+| digitizer 1 (tp to g1) | 3.74 | 5.45 |
+| digitizer 2 (tn to g2) | 3.70 | 5.45 |
+| start-up | 0.00 | 0.02 |
+| amplitude loop | 0.55 | 0.64 |
+| fine and range banks | 0.04 | 0.06 |
+| buffer | 2.85 | 4.50 |
+| divider | 4.22 | 6.86 |
+| bias | 0.22 | 0.34 |
+| next stage and supply resistor | 0.02 | 0.07 |
+| total, equal to the states bench's power_mw | 22.07 | 30.83 |
+
+No row bounds the power at ff_1v32_m40c. The 48 um tops and the digitizer's reference at half its current took 1.4 mW off at typical on the schematic (doc/notes, "dco_core: power at typical above 22.5 mW"). The planted fault digitizer_footer_width (tests/faults), a digitizer footer drawn at 24 um where 120 um is meant in the schematic and the layout alike, is extracted again in its copy and fails digitizer_lag at both ss corners (faults: 1 of 1 passed). `make pushing-split` splits the pushing by supply group (doc/notes, "dco_core: pushing split by supply group"); since the supply module was shared with the power split, only its loop group at tt has been run (51 MHz/V, schematic).
+
+Every row that is not met, and every part that is not built yet (the model, the logic bench, the OpenROAD flow, two of the planted faults and the datasheet), stands in `signoff/pending` with its figure and reason. The design review, with a run for each finding, is in `doc/design_review.rst`, and each design failure met so far has a note in `doc/notes/`.
 
 ## Layout
 
@@ -148,16 +178,18 @@ The project needs these tools, which come with the machine and are not installed
 
 ## CPU time
 
-The table gives the wall time of each run in CI's `signoff run` of commit ae7d9bb on this machine's 8 cores (2026-12-25), read from the times of its run folders, with eight runs side by side. A layout job on one thread (KLayout and Magic) ran beside most of it. The design benches without a row (digitizer, varactor, cml, ctrl) are not part of `signoff run`. Every bench integrates with the trapezoidal method (doc/notes, "measure: the time step reads the frequency low, and trapezoidal integration at 2 ps reads it as gear does at 1 ps").
+The table gives the wall time of each run in the `signoff run` of signoff/dco.toml of commit 735b83a on this machine's 8 cores (build/signoff/pre2, 2026-12-25), read from the times of its run folders, with eight runs side by side. Every run simulates the merged extracted core. The transient benches solve with KLU (`.options klu`), which took the states run at tt from 139 to 93 s with equal figures to the last digit (build/sim, first drawing, each run beside other runs, so the saving is approximate); the noise bench keeps the default solver, because KLU breaks .noise. Every bench integrates with the trapezoidal method (doc/notes, "measure: the time step reads the frequency low, and trapezoidal integration at 2 ps reads it as gear does at 1 ps").
 
 | Bench | Simulated ns | Step | tt s | ss 85 C s | ss -40 C s | ff s |
 |---|---|---|---|---|---|---|
-| tuning | 93 | 2 ps | 301 (samples 286 to 335) | 292 | 307 | 320 |
-| states | 41 | 2 ps | 142 | 149 | 137 | 138 |
-| pushing | 3 x 33 | 2 ps | 356 | 328 | 347 | 331 |
-| startup | 70 | 2 ps | 213 | 211 | 202 | 219 |
-| amplitude_loop | 78 | 2 ps | 285 | 263 | 268 | 287 |
-| noise | 31 | 2 ps | 120 | | | |
-| system | 80 | 2 ps | 478 | 419 | 438 | 513 |
+| tuning | 93 | 2 ps | 247 (samples 234 to 255) | 245 | 248 | 258 |
+| states | 41 | 2 ps | 101 | 100 | 103 | 115 |
+| pushing | 3 x 33 | 2 ps | 280 | 267 | 280 | 294 |
+| startup | 70 | 2 ps | 162 | 155 | 155 | 190 |
+| amplitude_loop | 78 | 2 ps | 199 | 183 | 179 | 208 |
+| noise | 31 | 2 ps | 139 | | | |
+| system | 80 | 2 ps | 371 | 294 | 318 | 437 |
 
-CI took 1,735 s, about 29 minutes: 1,565 s for the rows, 137 s for the planted fault and about 33 s for the tests, the logic build and the lock. In this run signoff started the benches in the order of the rows in the limits file, so the four system runs came last and held the run's last 8 minutes on four cores. The run times add up to about 10,300 s, so on 2 cores the whole run would take about 1.5 hours.
+The runs add up to about 8,000 s, against about 10,300 s for the schematic without KLU at the last landing, and that `signoff run` took 1,209 s on 8 cores, 128 s of it for the planted fault. signoff/dco_core.toml (drc, lvs, pex, core_lag at four corners of about 90 s each, and the layout fault, caught by lvs in 7 s) runs beside it in `make test`. @CI@
+
+The model bench will add about four runs of the tuning bench's length and a few short block runs, about 1,200 s, and its circuit fault is aimed at a block run, so the whole run is projected at about 1,400 to 1,500 s on 8 cores with the model in. On 2 cores it would take about 1.3 hours.
