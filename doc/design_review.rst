@@ -236,7 +236,7 @@ The reworked core missed startup at both ss corners and gave amplitude_loop no f
 Fourth review: the drawn core in the benches
 --------------------------------------------
 
-The core is drawn as one layout (``layout/dco_core.py``), checked by the kit's DRC deck, LVS and the project's rule script, extracted with capacitance only, and simulated in every bench of both configurations. The plan was read again for faults between the remaining parts, which raised R21 to R25, and the reworked core's review named seven repairs (D1 to D7). Figures in this section come from the extracted core in ``signoff run`` of commit 735b83a on 8 cores (build/signoff/pre2, 2026-12-25), unless the row names another run. The README's results table holds the same run beside the schematic's figures.
+The core is drawn as one layout (``layout/dco_core.py``), checked by the kit's DRC deck, LVS and the project's rule script, extracted with capacitance only, and simulated in every bench of both configurations. The plan was read again for faults between the remaining parts, which raised R21 to R25, and the reworked core's review named seven repairs (D1 to D7). Figures in this section come from the extracted core in ``signoff run`` of commit 735b83a on 8 cores (build/signoff/pre2, 2026-12-25), unless the row names another run. The README's results table holds the same run beside the schematic's figures, and CI's run of fd7b88d gave the same table.
 
 .. list-table::
    :header-rows: 1
@@ -286,7 +286,7 @@ The core is drawn as one layout (``layout/dco_core.py``), checked by the kit's D
      - CI passes 30 minutes once the extracted core, core_lag, the model bench and three more faults are in (about 17,700 CPU s, estimate).
      - high
      - KLU on the transient benches (not on noise), the two configurations side by side, the layout fault aimed at lvs and the circuit fault at the states bench.
-     - ``signoff run`` of 735b83a on 8 cores: 1,209 s for dco.toml with its fault (128 s of it), the fault on the states bench only; the layout fault is caught by lvs in 7 s. CI's time and the projection with the model bench are in the README (CPU time).
+     - ``bash .ci/run`` on a clean clone of fd7b88d: 1,171 s on 8 cores, both configurations side by side (dco.toml's spec 1,022 s and its fault 117 s; the layout fault caught by lvs in 8 s). Projected with the model bench: about 1,350 to 1,450 s (README, CPU time).
    * - R22
      - With the core extracted nothing loads tp and tn outside it; dco_top's route estimate sat on the buffer's outputs.
      - high

@@ -178,18 +178,17 @@ The project needs these tools, which come with the machine and are not installed
 
 ## CPU time
 
-The table gives the wall time of each run in the `signoff run` of signoff/dco.toml of commit 735b83a on this machine's 8 cores (build/signoff/pre2, 2026-12-25), read from the times of its run folders, with eight runs side by side. Every run simulates the merged extracted core. The transient benches solve with KLU (`.options klu`), which took the states run at tt from 139 to 93 s with equal figures to the last digit (build/sim, first drawing, each run beside other runs, so the saving is approximate); the noise bench keeps the default solver, because KLU breaks .noise. Every bench integrates with the trapezoidal method (doc/notes, "measure: the time step reads the frequency low, and trapezoidal integration at 2 ps reads it as gear does at 1 ps").
+`bash .ci/run` ran once on a clean clone of commit fd7b88d, with an empty HOME and a copy of shared beside it, on this machine's 8 cores (2026-12-25). It took 1,171 s and exited 0: the tests, logic build, lint, bank check, the drawing with its rule script (12 of 12) and the extraction passed; signoff/dco.toml ended SIGNOFF OPEN (spec 13 of 21, every failing item in `signoff/pending`; faults 1 of 1) and signoff/dco_core.toml SIGNOFF PASS. Its results table equals the one above, figure for figure. The table gives the wall time of each run in that CI run, read from the times of its run folders, with both configurations side by side. Every run simulates the merged extracted core. The transient benches solve with KLU (`.options klu`), which took the states run at tt from 139 to 93 s with equal figures to the last digit (build/sim, first drawing, each run beside other runs, so the saving is approximate); the noise bench keeps the default solver, because KLU breaks .noise. Every bench integrates with the trapezoidal method (doc/notes, "measure: the time step reads the frequency low, and trapezoidal integration at 2 ps reads it as gear does at 1 ps").
 
 | Bench | Simulated ns | Step | tt s | ss 85 C s | ss -40 C s | ff s |
 |---|---|---|---|---|---|---|
-| tuning | 93 | 2 ps | 247 (samples 234 to 255) | 245 | 248 | 258 |
-| states | 41 | 2 ps | 101 | 100 | 103 | 115 |
-| pushing | 3 x 33 | 2 ps | 280 | 267 | 280 | 294 |
-| startup | 70 | 2 ps | 162 | 155 | 155 | 190 |
-| amplitude_loop | 78 | 2 ps | 199 | 183 | 179 | 208 |
-| noise | 31 | 2 ps | 139 | | | |
-| system | 80 | 2 ps | 371 | 294 | 318 | 437 |
+| tuning | 93 | 2 ps | 222 (samples 225 to 231) | 214 | 221 | 251 |
+| states | 41 | 2 ps | 98 | 92 | 92 | 102 |
+| pushing | 3 x 33 | 2 ps | 288 | 295 | 288 | 285 |
+| startup | 70 | 2 ps | 161 | 150 | 153 | 171 |
+| amplitude_loop | 78 | 2 ps | 186 | 176 | 181 | 205 |
+| noise | 31 | 2 ps | 123 | | | |
+| system | 80 | 2 ps | 344 | 279 | 314 | 394 |
+| core_lag (dco_core.toml) | 30 | 2 ps | 101 | 130 | 97 | 112 |
 
-The runs add up to about 8,000 s, against about 10,300 s for the schematic without KLU at the last landing, and that `signoff run` took 1,209 s on 8 cores, 128 s of it for the planted fault. signoff/dco_core.toml (drc, lvs, pex, core_lag at four corners of about 90 s each, and the layout fault, caught by lvs in 7 s) runs beside it in `make test`. @CI@
-
-The model bench will add about four runs of the tuning bench's length and a few short block runs, about 1,200 s, and its circuit fault is aimed at a block run, so the whole run is projected at about 1,400 to 1,500 s on 8 cores with the model in. On 2 cores it would take about 1.3 hours.
+The runs of signoff/dco.toml add up to about 7,600 s, against about 10,300 s for the schematic without KLU at the last landing; its spec took 1,022 s and its planted fault 117 s. The model bench will add about four runs of the tuning bench's length and a few short block runs, about 1,200 s, and its circuit fault is aimed at a block run, so CI is projected at about 1,350 to 1,450 s on 8 cores with the model in. On 2 cores the present run would take about 1.2 hours.
