@@ -64,31 +64,32 @@ def unplaced(words, source):
         raise GroupError(f"{source}: {words[0]} is on {SUPPLY} and in no supply group")
 
 
-def statements(text, renames):
-    """Each logical line with its words and lower-case key, cell names renamed; comments and blanks have no words."""
+def rewrite(text, renames, handle):
+    """Each logical line again, cell names renamed; handle(words, key) edits the other statements in place."""
+    lines = []
     for line in logical_lines(text):
         words = line.split()
         if not words or line.startswith("*"):
-            yield line, None, None
+            lines.append(line)
             continue
         key = words[0].lower()
-        if key in (".subckt", ".ends") and len(words) > 1:
-            words[1] = renames.get(words[1], words[1])
-        yield line, words, key
+        if key in (".subckt", ".ends"):
+            if len(words) > 1:
+                words[1] = renames.get(words[1], words[1])
+        else:
+            handle(words, key)
+        lines.append(" ".join(words))
+    return "\n".join(lines) + "\n"
 
 
 def split_schematic(text, source, group_of, renames):
     """Moves the supply port of every instance that group_of(name, cell) names to that group's node."""
-    lines, used = [], set()
-    for line, words, key in statements(text, renames):
-        if words is None:
-            lines.append(line)
-            continue
-        if key in (".subckt", ".ends"):
-            pass
-        elif key == ".include":
+    used = set()
+
+    def handle(words, key):
+        if key == ".include":
             raise GroupError(f"{source}: no split copy for the include {words[1]}")
-        elif key.startswith("x"):
+        if key.startswith("x"):
             position = instance_cell(words)
             cell = words[position]
             group = group_of(words[0], cell)
@@ -110,8 +111,8 @@ def split_schematic(text, source, group_of, renames):
                 unplaced(words, source)
         elif not key.startswith("."):
             unplaced(words, source)
-        lines.append(" ".join(words))
-    return "\n".join(lines) + "\n", used
+
+    return rewrite(text, renames, handle), used
 
 
 def assign(nets, prefixes, owned):
@@ -134,36 +135,34 @@ def assign(nets, prefixes, owned):
 
 def split_extracted(text, source, prefixes, owned, renames):
     """Moves every supply terminal of each device that conducts from the supply to its block's node; capacitors stay."""
-    lines, used, faults = [], set(), []
-    for line, words, key in statements(text, renames):
-        if words is None:
-            lines.append(line)
-            continue
-        if key in (".subckt", ".ends"):
-            pass
-        elif not key.startswith("."):
-            nets, stores = element_nets(words)
-            if nets is None and SUPPLY in words[1:]:
+    used, faults = set(), []
+
+    def handle(words, key):
+        if key.startswith("."):
+            return
+        nets, stores = element_nets(words)
+        if nets is None:
+            if SUPPLY in words[1:]:
                 faults.append(f"{words[0]}: an element of this kind cannot be split")
-            elif nets is not None and set(nets) == {SUPPLY}:
-                # a shorted dummy carries no current
-                pass
-            elif nets is not None and SUPPLY in nets and not stores:
-                try:
-                    group = assign(nets, prefixes, owned)
-                except GroupError as error:
-                    faults.append(f"{words[0]}: {error}")
-                    group = None
-                if group is not None:
-                    for index in range(1, 1 + len(nets)):
-                        if words[index] == SUPPLY:
-                            words[index] = node(group)
-                    used.add(group)
-        lines.append(" ".join(words))
+            return
+        # a shorted dummy carries no current, and a capacitor stays on the supply
+        if set(nets) == {SUPPLY} or SUPPLY not in nets or stores:
+            return
+        try:
+            group = assign(nets, prefixes, owned)
+        except GroupError as error:
+            faults.append(f"{words[0]}: {error}")
+            return
+        for index in range(1, 1 + len(nets)):
+            if words[index] == SUPPLY:
+                words[index] = node(group)
+        used.add(group)
+
+    text = rewrite(text, renames, handle)
     if faults:
         raise GroupError(f"{source}: {len(faults)} devices on {SUPPLY} could not be given a block:\n  "
                          + "\n  ".join(faults))
-    return "\n".join(lines) + "\n", used
+    return text, used
 
 
 def read(path):
