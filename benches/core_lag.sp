@@ -19,7 +19,7 @@ rband bands band 100
 vcode codes 0 pulse(0 {vdd} 23.25n 50p 50p 2.2n 4.5n)
 rcode codes t0 20
 
-* 2 ps steps with the trapezoidal method set in signoff/dco.toml, which reads a frequency as gear does at
+* 2 ps steps with the trapezoidal method set in signoff/dco_core.toml, which reads a frequency as gear does at
 * 1 ps (doc/notes, "measure: the time step reads the frequency low, and trapezoidal integration at 2 ps reads it as gear does at 1 ps")
 * sparse lu: about 9% faster on a transient of the whole ip, with equal figures
 .options klu
