@@ -42,8 +42,8 @@ corners: rtl banks $(if $(filter schematic,$(VIEW)),,extract)
 test-measure:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration in signoff/, whole; the limits files are only included
-CONFIGS = $(filter-out %.limits.toml signoff/scratch_%,$(wildcard signoff/*.toml))
+# every configuration in signoff/, whole; the limits and shared cell files are only included
+CONFIGS = $(filter-out %.limits.toml %.cells.toml signoff/scratch_%,$(wildcard signoff/*.toml))
 
 # the configurations run side by side, each printed whole once it ends
 signoff: rtl banks extract

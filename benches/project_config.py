@@ -5,8 +5,23 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 
+def includes(settings):
+    names = settings.get("include", [])
+    return [names] if isinstance(names, str) else list(names)
+
+
 def configuration():
-    return tomllib.loads((ROOT / "signoff" / "dco.toml").read_text())
+    """signoff/dco.toml with the tables of the files it includes, the locked limits apart."""
+    settings = tomllib.loads((ROOT / "signoff" / "dco.toml").read_text())
+    for name in includes(settings):
+        if name.endswith(".limits.toml"):
+            continue
+        for key, value in tomllib.loads((ROOT / name).read_text()).items():
+            if isinstance(value, list):
+                settings[key] = settings.get(key, []) + value
+            else:
+                settings.setdefault(key, value)
+    return settings
 
 
 def bench(settings, name):
@@ -35,9 +50,4 @@ def toml_table(header, table):
 
 
 def project_settings(settings):
-    lines = ['include = "signoff/dco.limits.toml"', ""]
-    lines += toml_table("[library]", settings["library"])
-    for cell in settings.get("cell", []):
-        lines += toml_table("[[cell]]", cell)
-    lines += toml_table("[spice]", settings["spice"])
-    return lines
+    return [f"include = {toml_value(includes(settings))}", ""]

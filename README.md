@@ -130,7 +130,7 @@ Two commands do all the work on a fresh machine, from the project's root:
 | Command | What it does |
 |---|---|
 | `make` | builds the logic, checks the generated bank, draws and extracts the core, runs every bench of the whole IP at typical and prints the results table (`build/typical/spec/table.md`) |
-| `make test` | what CI runs: the measurement, layout and supply-split tests, the logic compiled in Icarus and linted in Verilator, the bank check, the core drawn and checked by the rule script (`make layout`), extracted and merged (`make extract`), and `signoff run` on both configurations in `signoff/` side by side, then prints `signoff/pending` |
+| `make test` | what CI runs: the measurement, layout and supply-split tests, the logic compiled in Icarus and linted in Verilator, the bank check, the core drawn and checked by the rule script (`make layout`), extracted and merged (`make extract`), and `signoff run` on every configuration in `signoff/` side by side, then prints `signoff/pending` |
 
 `make corners` runs each bench at each corner on its own on the extracted core and keeps its CPU time; `make corners VIEW=schematic` does the same with the core's schematic (build/corners_schematic). `make results` prints the results table from those runs. Three design runs stay outside CI: `make power-split` prints each block's power from the states bench at tt and ff (`NETLIST=extracted` for the drawn core), `make pushing-split` steps the supply of one group of blocks at a time on the pushing bench, and `make crossings` runs each block's shortest bench at the corner crossings that the locked corners leave out. `make layout-png` redraws the picture of the core. `bash .ci/run` installs the packages that the project uses (make, rsync, patch, NumPy, pytest and KLayout's Python module) and calls `make test`. `JOBS` sets the number of parallel simulations (default: all cores).
 
@@ -154,7 +154,7 @@ The project needs these tools, which come with the machine and are not installed
 | `rtl/` | `dco_ctrl.sv`, the control logic |
 | `benches/` | one plain ngspice deck a bench, and the scripts of the design runs (`power_split.py` and `split_supplies.py` on the shared `supply_groups.py`, `crossings.py`, `results_table.py`) |
 | `measure/` | period, envelope, start-up, lag, pushing and Leeson measurement on ngspice wrdata files |
-| `signoff/` | `dco.toml` (kind models, every row of the whole IP), `dco_core.toml` (kind analog, the drawn core and core_lag), the locked limits and `pending` |
+| `signoff/` | `dco.toml` (kind models, every row of the whole IP), `dco_crossings.toml` (kind models, locked rows at corner crossings that the locked corners leave out), `dco.cells.toml` (the cells and simulator settings that both include), `dco_core.toml` (kind analog, the drawn core and core_lag), the locked limits and `pending` |
 | `layout/` | the drawn core (`dco_core.py`, one script a block and one pen in `kit.py`), the rule script `check_rules.py` (LU.b and the wide-line spacing rules), `merge_fingers.py`, which merges the fingers of an extracted MOS back into one device, and `extract.toml`, the configuration that `make extract` gives to `signoff extract` |
 | `tests/` | measurement tests, with their generated cases in `tests/cases/`, the tests of the rule script (which write their layouts into `build/tests/`), of the finger merge and of the supply groups, and the planted faults in `tests/faults/` |
 | `doc/` | design review, design notes and the picture of the core |
