@@ -8,8 +8,8 @@ xmp1 tp gp1 s1 vdd sg13_lv_pmos w=64u l=0.13u ng=32 ; full gate drive from bias,
 xmp2 tn gp2 s2 vdd sg13_lv_pmos w=64u l=0.13u ng=32 ; full gate drive from bias, about 3.4 mA at ss 85 c
 xcc1 tn gp1 cap_cmim w=15u l=15u ; 0.34 pf, 4.4 times the 77 ff gate
 xcc2 tp gp2 cap_cmim w=15u l=15u ; 0.34 pf, 4.4 times the 77 ff gate
-xrg1 gp1 bias vss rppd w=1u l=4.4u ; 1.2k, 0.5 ns with cc and the gate, so the loop's pole here stays near 300 mhz
-xrg2 gp2 bias vss rppd w=1u l=4.4u ; 1.2k, 0.5 ns with cc and the gate, so the loop's pole here stays near 300 mhz
+xrg1 gp1 bias vss rppd w=1u l=2.2u ; 0.6k, 0.25 ns with cc and the gate, so the loop's pole here stays near 600 mhz
+xrg2 gp2 bias vss rppd w=1u l=2.2u ; 0.6k, 0.25 ns with cc and the gate, so the loop's pole here stays near 600 mhz
 
 * switched tops and bridges, drawn as one row per side sharing their s and vdd strips
 xmt1 s1 g1 vdd vdd sg13_lv_pmos w=48u l=0.13u ng=24 as=9.12p ad=9.12p ps=57.12u pd=57.12u ; gated by xdig1 every cycle, so its gate sets the digitizer's load; 48 um lets the digitizer run 10% less current and still lag less at ss

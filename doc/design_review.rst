@@ -282,6 +282,11 @@ The core is drawn as one layout (``layout/dco_core.py``), checked by the kit's D
      - high
      - Left pending until the whole specification is built; the reading of the waveforms at that corner is in its note for the next attempt.
      - On the extracted core amplitude_loop has no figure at ss_1v08_85c (2.49 mV in the last 2 ns before the second step), and none at ss_1v08_m40c either, where the envelope still creeps before the first step (doc/notes, "dco_core: on the extracted core the envelope still creeps 28 ns after enable at ss_1v08_m40c"). Both stay in signoff/pending.
+   * - D8
+     - Pushing 381 MHz/V with ff transistors at 85 C, bcs.
+     - high
+     - Folded-cascode amplifier, a steadier set point, a quicker reference start (doc/notes, "dco_amplitude_loop: pushing 381 MHz/V with fast transistors at 85 C").
+     - signoff/dco_crossings.toml: 149.3 MHz/V, extracted.
    * - R21
      - CI passes 30 minutes once the extracted core, core_lag, the model bench and three more faults are in (about 17,700 CPU s, estimate).
      - high

@@ -86,7 +86,7 @@ LEFT_CAPS = [
 ]
 
 ROWS = [
-    # replica hold switch, follower sinks, precharge logic and the amplifier's load
+    # replica hold switch, follower sinks, precharge logic and the floor's replica sink
     [
         mos("xnpi", "n", 0.5, 0.13, 1, "pre_b", "pre", "vss", "vss"),
         mos("xnh3", "n", 4, 0.13, 2, "dr", "pre", "vrep", "vss"),
@@ -97,8 +97,6 @@ ROWS = [
         mos("xnkr1", "n", 0.5, 0.5, 1, "rf", "nb", "vss", "vss"),
         mos("xnk2", "n", 0.5, 0.5, 1, "pk", "nb", "vss", "vss"),
         mos("xnkr2", "n", 0.5, 0.5, 1, "rf", "nb", "vss", "vss"),
-        mos("xnl1", "n", 32, 0.5, 16, "ld", "ld", "vss", "vss"),
-        mos("xnl2", "n", 32, 0.5, 16, "bias", "ld", "vss", "vss"),
         mos("xnrep", "n", 1, 0.5, 1, "vr", "nb", "vss", "vss"),
         mos("xncl", "n", 16, 0.13, 8, "cfl", "vr", "bias", "vss"),
     ],
@@ -110,7 +108,7 @@ ROWS = [
              mos("xpb1", "p", 2, 0.5, 2, "pb", "pb", "vdd", "vdd"),
              mos("xpb2", "p", 2, 0.5, 2, "nb", "pb", "vdd", "vdd")),
         well("vdd",
-             mos("xpsi", "p", 1, 0.13, 1, "run", "pb", "vdd", "vdd"),
+             mos("xpsi", "p", 4, 0.13, 2, "run", "pb", "vdd", "vdd"),
              mos("xpse", "p", 2, 0.13, 1, "sx", "en_b", "vdd", "vdd"),
              mos("xpss", "p", 2, 0.13, 1, "nb", "run", "sx", "vdd")),
         mos("xnei", "n", 0.5, 0.13, 1, "en_b", "en", "vss", "vss"),
@@ -123,12 +121,12 @@ ROWS = [
     ],
     # set point and the hold nodes' off switches
     [
-        res("xrtop", "vdd", "vrep", 10.0, 1),
-        well("vrep", mos("xpref", "p", 32, 0.5, 8, "vx", "vx", "vrep", "vrep")),
-        mos("xnsink", "n", 3, 0.5, 3, "vx", "nb", "vss", "vss"),
-        res("xrd2", "vrep", "vmid", 12.2, 1),
-        res("xrd3", "vmid", "vdet", 4.4, 0),
-        res("xrd4", "vdet", "vx", 23.4, 3),
+        res("xrtop", "vdd", "vrep", 15.0, 1),
+        well("vrep", mos("xpref", "p", 128, 0.13, 32, "vx", "vx", "vrep", "vrep")),
+        mos("xnsink", "n", 2, 0.5, 2, "vx", "nb", "vss", "vss"),
+        res("xrd2", "vrep", "vmid", 14.08, 1),
+        res("xrd3", "vmid", "vdet", 6.32, 0),
+        res("xrd4", "vdet", "vx", 19.6, 3),
         mos("xmlow", "n", 8, 0.13, 4, "vmid", "amp_low", "vdet", "vss"),
         well("vmid", mos("xmlowp", "p", 32, 0.13, 16, "vmid", "amp_low_b", "vdet", "vmid")),
         mos("xnalb", "n", 0.5, 0.13, 1, "amp_low_b", "amp_low", "vss", "vss"),
@@ -146,8 +144,38 @@ ROWS = [
              mos("xpcfl", "p", 16, 0.13, 8, "cfl", "pre", "vdd", "vdd"),
              mos("xmoff", "p", 2, 0.13, 1, "bias", "en", "vdd", "vdd")),
         well("tail",
-             mos("xpa1", "p", 24, 0.5, 6, "ld", "pk", "tail", "tail"),
-             mos("xpa2", "p", 24, 0.5, 6, "bias", "rf", "tail", "tail")),
+             mos("xpa1", "p", 24, 0.5, 6, "f1", "pk", "tail", "tail"),
+             mos("xpa2", "p", 24, 0.5, 6, "f2", "rf", "tail", "tail")),
+    ],
+    # amplifier's folded cascode: sinks, cascodes, their gate references and off switches
+    [
+        mos("xfdoff", "n", 0.5, 0.13, 1, "fd", "en_b", "vss", "vss"),
+        mos("xnfd", "n", 4, 0.5, 2, "fd", "fd", "vss", "vss"),
+        mos("xnf1", "n", 32, 0.5, 16, "f1", "fd", "vss", "vss"),
+        mos("xnc1", "n", 24, 0.5, 12, "ld", "vcn", "f1", "vss"),
+        mos("xnc2", "n", 24, 0.5, 12, "bias", "vcn", "f2", "vss"),
+        mos("xnf2", "n", 32, 0.5, 16, "f2", "fd", "vss", "vss"),
+        mos("xnvcn", "n", 2, 1.0, 1, "vcn", "vcn", "vss", "vss"),
+        mos("xvcnoff", "n", 0.5, 0.13, 1, "vcn", "en_b", "vss", "vss"),
+        mos("xnvcp", "n", 1, 0.5, 1, "vcp", "nb", "vss", "vss"),
+    ],
+    # amplifier's pmos mirror and cascodes, their references and off switches
+    [
+        well("vdd",
+             mos("xpfd", "p", 2, 0.5, 2, "fd", "pb", "vdd", "vdd"),
+             mos("xpvcn", "p", 2, 0.5, 2, "vcn", "pb", "vdd", "vdd"),
+             mos("xpvcp", "p", 4, 1.0, 1, "vcp", "vcp", "vdd", "vdd"),
+             mos("xvcpoff", "p", 0.5, 0.13, 1, "vcp", "en", "vdd", "vdd")),
+        well("vdd",
+             mos("xm1off", "p", 0.5, 0.13, 1, "m1", "en", "vdd", "vdd"),
+             mos("xpm1", "p", 24, 0.5, 12, "m1", "ld", "vdd", "vdd")),
+        well("vdd",
+             mos("xpmc1", "p", 24, 0.5, 12, "ld", "vcp", "m1", "vdd"),
+             mos("xldoff", "p", 0.5, 0.13, 1, "ld", "en", "vdd", "vdd")),
+        well("vdd", mos("xpmc2", "p", 24, 0.5, 12, "bias", "vcp", "m2", "vdd")),
+        well("vdd",
+             mos("xpm2", "p", 24, 0.5, 12, "m2", "ld", "vdd", "vdd"),
+             mos("xm2off", "p", 0.5, 0.13, 1, "m2", "en", "vdd", "vdd")),
     ],
 ]
 
@@ -484,7 +512,9 @@ def draw_amplitude_loop(layout, cell, origin=(0.0, 0.0)):
             rows.append(placements)
         bottom = block.place_row(rows[0], top)
         lower_nets = [net for item, _, _ in rows[1] for net in item_nets(item)]
-        top = block.channel(bottom - 0.8, lower_nets, first=("ld", "pk", "vss", "rf", "bias")) - 0.8
+        present = set(lower_nets) | {net for net, *_ in block.pending}
+        first = [net for net in ("ld", "pk", "vss", "rf", "bias") if net in present]
+        top = block.channel(bottom - 0.8, lower_nets, first=first) - 0.8
         bottom = block.place_row(rows[1], top, up=True)
         top = bottom - 1.5
 

@@ -70,6 +70,7 @@ EN_B_REACH = 25.0
 PAD_X = (28.0, 31.0)
 G_LINE_X = (33.6, 45.5)
 RG_X = 38.0
+RG_L = 2.2
 CN_X = 39.0
 VSS_HALF = 40.0
 TOPS_REACH = 43.0
@@ -96,8 +97,8 @@ COLUMNS = {"vss": (150.0, 152.0), "bias": (152.8, 153.4), "vdd": (154.2, 156.2),
 # Metal4 buses above the digitizers and below the loop
 TOP_BUSES = {"vss": (70.2, 71.4), "vdd": (72.0, 74.0), "en": (74.6, 75.1), "kick": (75.7, 76.2)}
 LOOP_LANES = {net: (LOOP_Y + y1, LOOP_Y + y2) for net, (y1, y2) in
-              {"vss": (-94.2, -93.0), "bias": (-95.2, -94.7), "vdd": (-96.9, -95.7), "en": (-97.9, -97.4),
-               "pre": (-98.9, -98.4)}.items()}
+              {"vss": (-117.9, -116.7), "bias": (-118.9, -118.4), "vdd": (-120.6, -119.4), "en": (-121.6, -121.1),
+               "pre": (-122.6, -122.1)}.items()}
 
 # TopMetal2 tank columns from the loop through the bank row's lines to the trunks, tp left and tn right
 TANK_COLUMN = (22.0, 26.0)
@@ -449,11 +450,11 @@ def neutralising(cv):
 def gate_resistors(cv):
     for side, bus, rise in ((-1, GP1_BUS, 0.0), (1, GP2_BUS, GP2_BUS[0] - GP1_BUS[0])):
         # gp end on the bus, bias end on the bias line
-        res = cv.pcell("rppd", {"w": "1u", "l": "4.4u"})
+        res = cv.pcell("rppd", {"w": "1u", "l": f"{RG_L}u"})
         x = side * RG_X - 0.5
         y = RG_Y + rise
         cv.place(cv.top, res, x, y)
-        cv.stack(cv.top, "Metal1", "Metal4", x + 0.02, y + 4.53, x + 0.98, bus[1])
+        cv.stack(cv.top, "Metal1", "Metal4", x + 0.02, y + RG_L + 0.13, x + 0.98, bus[1])
         cv.stack(cv.top, "Metal1", "Metal4", x + 0.02, y - 0.73, x + 0.98, y - 0.13)
         cv.box(cv.top, "Metal4", x + 0.02, BIAS_LINE[0], x + 0.98, y - 0.13)
     cv.box(cv.top, "Metal4", -RG_X, BIAS_LINE[0], RG_X, BIAS_LINE[1])
