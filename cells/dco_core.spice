@@ -13,7 +13,8 @@ xrange tp tn band vdd vss dco_range_bank
 xcn1 g2 tp cap_cmim w=6.3u l=6.3u ; 60 ff from tp to xdig2's output, cancels the miller loss of xdig1
 xcn2 g1 tn cap_cmim w=6.3u l=6.3u ; matches xcn1
 
-* fixed tank trim, differential, 250 ff, sized on the extracted core so that cover_high at ss and cover_low at ff keep equal margins
-xctrim tp tn cap_cmim w=12.9u l=12.9u
+* fixed tank trim, differential, 248 ff, sized on the extracted core so that band 1 code 15 stays near where it was
+* before the banks grew, about 1.1% above 10.4 GHz at ss
+xctrim tp tn cap_cmim w=12.85u l=12.85u
 
 .ends dco_core

@@ -5,11 +5,12 @@ xd1n gate band vss vss sg13_lv_nmos w=2u l=0.13u
 xd2p bias gate vdd vdd sg13_lv_pmos w=1u l=0.13u
 xd2n bias gate vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* 290 fF a node, 130 fF differential with the switch on
-xcp tp xp cap_cmim w=14u l=14u
-xcn tn xn cap_cmim w=14u l=14u
+* 305 fF a node, about 136 fF differential with the switch on; grown with the fine bank, so that band 0
+* reaches under 9.6 GHz with fast transistors at 85 C while the ranges still overlap
+xcp tp xp cap_cmim w=14.35u l=14.35u
+xcn tn xn cap_cmim w=14.35u l=14.35u
 
-* differential switch, 7 ohm for a branch q above 20
+* differential switch, 7 ohm for a branch q near 20
 xms xp gate xn vss sg13_lv_nmos w=100u l=0.13u ng=50
 
 * plate bias: vss when on, vdd when off to keep the junctions reversed

@@ -12,15 +12,16 @@ from kit import Pen, draw_alone  # noqa: E402
 FINE_UNITS = 15
 
 # unit sizes of dco_fine_bank
-COUPLING_CAP = 10.0
-VARACTOR = dict(w="12u", l="0.3u", ng="6")
+COUPLING_CAP = 10.2
+VARACTOR_FINGER = 2.08
+VARACTOR = dict(w=f"{6 * VARACTOR_FINGER:.2f}u", l="0.3u", ng="6")
 # Bent resistors get legs a little under a quarter or a half of the schematic's length, because Magic adds
 # 1.18 um for each bend and LVS compares lengths within 1%. The kit's model then reads them 1.3 to 1.7% short.
 BIAS_RESISTOR = dict(w="0.5u", l="19.115u", b="3")
 DRIVER_SIZES = ((0.3, 0.6, 1), (0.6, 1.2, 1))   # (nmos w, pmos w, pmos fingers) of xd1 and xd2
 
 # sizes of dco_range_bank
-RANGE_CAP = 14.0
+RANGE_CAP = 14.35
 RANGE_SWITCH = dict(w="100u", l="0.13u", ng="50")
 RANGE_FINGERS = 50
 RANGE_RESISTOR = dict(w="0.5u", l="8u", b="0")
@@ -29,6 +30,7 @@ RANGE_DRIVER_SIZES = ((2.0, 4.0, 2), (0.5, 1.0, 1))
 # bias divider of dco_fine_bank
 DIVIDER_TOP = dict(w="0.5u", l="6u", b="0")
 DIVIDER_BOTTOM = dict(w="0.5u", l="16.41u", b="1")
+DECOUPLING_CAP = 10.0
 
 # row geometry: y is measured from the row's centre line, which is the mirror axis of every unit
 UNIT_PITCH = 16.0
@@ -114,15 +116,16 @@ def fine_half(pen, sd_x):
     varactor_x, varactor_y = 5.2, 7.2
     pen.pcell("nmos", varactor_x, varactor_y, **VARACTOR)
     strips = [varactor_x + STRIP[0] + 0.08 + k * VARACTOR_PITCH for k in range(7)]
+    middle = varactor_y + VARACTOR_FINGER / 2
     for strip in strips:
-        pen.via1(strip, varactor_y + 1.0)
-    pen.box("metal2", sd_x - 0.15, varactor_y + 0.8, strips[-1] + 0.145, varactor_y + 1.2)
-    pen.box("metal2", sd_x - 0.15, 0.0, sd_x + 0.15, varactor_y + 1.2)
+        pen.via1(strip, middle)
+    pen.box("metal2", sd_x - 0.15, middle - 0.2, strips[-1] + 0.145, middle + 0.2)
+    pen.box("metal2", sd_x - 0.15, 0.0, sd_x + 0.15, middle + 0.2)
 
     # varactor gate bar, up to the cap's bottom plate
     gate_first = varactor_x + 0.34
     gate_last = varactor_x + 0.34 + 5 * VARACTOR_PITCH + 0.3
-    bar = varactor_y + 2.0 + POLY_END
+    bar = varactor_y + VARACTOR_FINGER + POLY_END
     pen.box("gatpoly", gate_first, bar, gate_last, bar + 0.32)
     for k in range(6):
         centre = gate_first + 0.15 + k * VARACTOR_PITCH
@@ -248,7 +251,7 @@ def divider_column(pen):
 
     # decoupling cap below the axis, top plate on vb
     cap_x = 4.4
-    pen.pcell("cmim", cap_x, -CAP_Y - COUPLING_CAP, w=f"{COUPLING_CAP}u", l=f"{COUPLING_CAP}u")
+    pen.pcell("cmim", cap_x, -CAP_Y - DECOUPLING_CAP, w=f"{DECOUPLING_CAP}u", l=f"{DECOUPLING_CAP}u")
     pen.box("topmetal1", 0.4, -CAP_Y - 6.0, cap_x + 1.0, -CAP_Y - 4.0)
     pen.via_stack("Metal4", "TopMetal1", 1.25, -CAP_Y - 5.0)
     pen.box("metal4", 0.9, -CAP_Y - 5.2, 1.6, top_end + 0.55)
