@@ -2,7 +2,7 @@
 
 pistontank is a 10 GHz digitally controlled LC oscillator for an X-band FMCW radar chip on IHP SG13G2. The core is a tailless complementary cross-coupled pair whose PMOS sources are fed through two switched top transistors, each gated by a one-inverter digitizer from the opposite tank phase, so that one top is always on in triode. A 15-unit thermometer varactor bank and a one-bit range bank tune the tank, a CML buffer and divide-by-2 deliver divp and divn at half the tank frequency, and a small SystemVerilog controller on the 100 MHz reference registers the tuning word, decodes it to thermometer code and holds the bank still for three edges after enable rises. Everything runs from one 1.2 V rail (1.08 to 1.32 V).
 
-The NMOS pair is cross-coupled at DC, so the tank's common mode is its VGS. The PMOS pair's gates are coupled from the opposite tank node through cap_cmim and biased from `bias`, which dco_amplitude_loop drives from a peak detector referred to the common mode, so the amplitude does not follow the supply. Its replica detector is a double of one peak detector, the detector gates are held on their bias while the core precharges, and its beta multiplier has short mirrors, so at tt and ff the loop settles within about 10 ns of enable and of a step of its set point. Each digitizer is an inverter whose two gates are coupled from its tank node and biased from constant-current replicas, and a 60 fF cap_cmim from each tank node to the opposite digitizer's output cancels the real part of the digitizers' Miller current. At enable, dco_startup holds tn low, precharges the gates and `bias`, keeps both tops off, releases the kick when a level detector sees `bias` near vss, and holds the gates on a low impedance for about 2 ns after the release. amp_low, a static input tied low in use, lowers the loop's set point so that the amplitude falls by about 10%.
+The NMOS pair is cross-coupled at DC, so the tank's common mode is its VGS. The PMOS pair's gates are coupled from the opposite tank node through cap_cmim and biased from `bias`, which dco_amplitude_loop drives from a peak detector referred to the common mode. A folded-cascode amplifier, with a DC gain of 40 to 120 where `bias` runs at the locked corners (30 to 45 with fast transistors at 85 C), compares the detector with a set point that moves 2.3 to 3.9 mV over 1.14 to 1.26 V. In the pushing bench of the run below (state b0_c00, read from 21.8 to 24 ns) the differential peak moves 0.04 V per volt of supply at ff_1v32_m40c, 0.17 V/V at tt_1v20_27c and 0.27 V/V with fast transistors at 85 C (ff_1v20_85c), but 0.64 V/V at ss_1v08_85c and 0.94 V/V at ss_1v08_m40c, where the supply limits the swing. The replica detector is a double of one peak detector, and the detector gates are held on their bias while the core precharges. At tt and ff the amplitude_loop bench of the same run reads settling within 2% in 15.8 to 18.6 ns after each step of the set point. Each digitizer is an inverter whose two gates are coupled from its tank node and biased from constant-current replicas, and a 60 fF cap_cmim from each tank node to the opposite digitizer's output cancels the real part of the digitizers' Miller current. At enable, dco_startup holds tn low, precharges the gates and `bias`, keeps both tops off, releases the kick when a level detector sees `bias` near vss, and holds the gates on a low impedance for about 2 ns after the release. amp_low, a static input tied low in use, lowers the loop's set point so that the amplitude falls by about 10%.
 
 ```
  clk, rst_n, band, fine[3:0]            enable (pin)      amp_low (tied low)
@@ -29,64 +29,64 @@ The NMOS pair is cross-coupled at DC, so the tank's common mode is its VGS. The 
 
 ## Results
 
-Every figure outside the parentheses is from the drawn core, extracted and merged (see Layout), in the `signoff run` of signoff/dco.toml of commit 735b83a on this machine (build/signoff/pre2, 2026-12-25), printed by `python3 benches/results_table.py --signoff build/signoff/pre2 --beside build/corners_schematic,build/mismatch_schematic`. The figure in parentheses is the core's schematic at the same commit, from `make corners VIEW=schematic` and the ten mismatch samples of tuning with `--schematic` (build/corners_schematic, build/mismatch_schematic). The mismatch rows are the worst of the ten fixed-seed samples at typical. "no value" means that the bench's measurement refused the run; its reason stands below and in `signoff/pending`.
+Every figure outside the parentheses is from the drawn core, extracted and merged (see Layout), in the `signoff run` of signoff/dco.toml of commit 145964b on this machine (build/signoff/dco, 2026-12-26), printed by `python3 benches/results_table.py --signoff build/signoff/dco --beside build/corners_schematic,build/mismatch_schematic`. The figure in parentheses is the core's schematic at the same commit, from `make corners VIEW=schematic` with the benches that have rows and the ten mismatch samples of tuning with `--schematic` (build/corners_schematic, build/mismatch_schematic). The mismatch rows are the worst of the ten fixed-seed samples at typical. "no value" means that the bench's measurement refused the run; its reason stands below and in `signoff/pending`.
 
-| Row | Limit | tt_1v20_27c | ss_1v08_85c | ss_1v08_m40c | ff_1v32_m40c | Status, extracted |
+| Row | Limit | tt_1v20_27c | ss_1v08_85c | ss_1v08_m40c | ff_1v32_m40c | Status |
 |---|---|---|---|---|---|---|
 | model_agreement | at most 0.5 % | not run (not run) | not run (not run) | not run (not run) | not run (not run) | not built |
-| function_tt | at least 3 % | 5.815 (7.04) |  |  |  | met |
-| function | at least 3 % | 5.815 (7.04) | 6.252 (7.579) | 6.33 (7.646) | 5.331 (6.462) | met |
-| pushing | at most 250 MHz/V | 213.2 (160) | 160.7 (129.7) | 83.52 (116.9) | 228.5 (170.2) | met |
-| cover_low | at most 9.6 GHz | 9.383 (9.661) | 9.253 (9.532) | 9.238 (9.509) | 9.499 (9.777) | met |
-| cover_high | at least 10.4 GHz | 10.66 (11.28) | 10.52 (11.14) | 10.53 (11.14) | 10.79 (11.39) | met |
-| range_overlap | at least 1 steps | 3.09 (3.131) | 1.685 (1.936) | 1.874 (2.075) | 4.258 (3.595) | met |
-| fine_monotonic | at least 0 MHz | 39.62 (47.23) | 37.34 (45.7) | 39.09 (47.29) | 41.72 (49.73) | met |
-| fine_step | at most 90 MHz | 57.07 (75.18) | 52.97 (70.33) | 54.72 (72.56) | 60.59 (90.65) | met |
-| fine_monotonic_mismatch | at least 0 MHz | 38.79 (worst of 10) (46.48 (worst of 10)) |  |  |  | met |
-| fine_step_mismatch | at most 90 MHz | 57.46 (worst of 10) (76.68 (worst of 10)) |  |  |  | met |
-| amplitude_loop | at most 20 % | 0.7124 (0.4255) | no value (no value) | no value (0.3097) | 0.2565 (0.2052) | missed |
-| startup | at most 20 ns | 6.712 (2.537) | 10.55 (6.572) | no value (6.161) | 1.664 (1.006) | missed |
-| digitizer_lag | at most 20 ps | 13 (14.75) | 16.86 (17.6) | 16.17 (17.63) | 10.4 (11.93) | met |
-| amplitude | at least 0.6 V | 0.8942 (0.8066) | 0.729 (0.6878) | 0.7898 (0.697) | 0.964 (0.8499) | met |
-| power | at most 24 mW | 22.07 (21.43) |  |  |  | met |
-| phase_noise | at most -100 dBc/Hz | -113.3 (-111.8) |  |  |  | met (stretch) |
+| function_tt | at least 3 % | 6.213 (7.492) |  |  |  | met |
+| function | at least 3 % | 6.213 (7.492) | 6.563 (7.945) | 6.551 (7.897) | 5.724 (6.918) | met |
+| pushing | at most 250 MHz/V | 101 (195.9) | 100 (190.4) | 229.2 (381.2) | 124.3 (156.3) | met |
+| cover_low | at most 9.6 GHz | 9.344 (9.618) | 9.202 (9.472) | 9.183 (9.436) | 9.489 (9.754) | met |
+| cover_high | at least 10.4 GHz | 10.69 (11.32) | 10.52 (11.14) | 10.51 (11.11) | 10.86 (11.47) | met |
+| range_overlap | at least 1 steps | 2.945 (3.241) | 1.51 (1.813) | 1.758 (2.002) | 4.325 (4.52) | met |
+| fine_monotonic | at least 0 MHz | 41.15 (48.6) | 38.22 (46.2) | 39.74 (47.13) | 43.72 (44.17) | met |
+| fine_step | at most 90 MHz | 60.42 (83.21) | 55.15 (73.65) | 56.02 (75.11) | 65.03 (112.3) | met |
+| fine_monotonic_mismatch | at least 0 MHz | 40.05 (worst of 10) (47.52 (worst of 10)) |  |  |  | met |
+| fine_step_mismatch | at most 90 MHz | 61.14 (worst of 10) (89.15 (worst of 10)) |  |  |  | met |
+| amplitude_loop | at most 20 % | 0.6289 (0.4123) | no value (no value) | no value (no value) | 0.2877 (no value) | missed |
+| startup | at most 20 ns | 6.815 (15.33) | 11.53 (7.141) | 10.93 (6.491) | 1.671 (12.56) | met |
+| digitizer_lag | at most 20 ps | 13.44 (15.49) | 17.64 (18.02) | 15.96 (17.22) | 11.19 (14.09) | met |
+| amplitude | at least 0.6 V | 0.8267 (0.6862) | 0.6868 (0.6444) | 0.7896 (0.765) | 0.8194 (0.6424) | met |
+| power | at most 24 mW | 21.88 (21.41) |  |  |  | met |
+| phase_noise | at most -100 dBc/Hz | -112.6 (-111) |  |  |  | met (stretch) |
 | logic_bench | at most 0 | not run (not run) |  |  |  | not built |
 | logic_reset | at most 0 | not run (not run) |  |  |  | not built |
 | flow_setup | at least 0 ns | not run (not run) |  |  |  | not built |
 | flow_hold | at least 0 ns | not run (not run) |  |  |  | not built |
 | flow_route | at most 0 | not run (not run) |  |  |  | not built |
 
-The schematic has no tank wiring, while the extracted core carries about 245 fF a node on tp and tn, and the trim is sized for the drawn core. So the schematic reads every frequency about 3% high, and its cover_low (9.661 GHz at tt, 9.777 GHz at ff) and fine_step at ff (90.65 MHz) miss their limits. The rows are judged on the drawn core, and the schematic's figures stand beside them for comparison. The schematic's amplitude is lower and its start-up faster, for the reason given below.
+The schematic has no tank wiring, while the extracted core carries about 245 fF a node on tp and tn, and the trim is sized for the drawn core. So the schematic reads every frequency about 3% high, and its cover_low (9.618 GHz at tt, 9.754 GHz at ff) and fine_step at ff (112 MHz) miss their limits. Its detector gates carry no wiring either, so the detector reads more of the swing and the loop holds the amplitude 3 to 22% lower than on the drawn core, where the pair's current sets the amplitude and the amplitude follows `bias` more steeply. There the schematic's loop settles more slowly after enable at tt and ff_1v32_m40c (start-up 15.3 and 12.6 ns) and rings at ff_1v32_m40c (amplitude_loop no value), and its pushing at ss_1v08_m40c reads 381 MHz/V in state b1_c15, the bench's last, where the envelope still moves by up to 7% within the state. The rows are judged on the drawn core, and the schematic's figures stand beside them for comparison.
 
-The drawn core's own row, core_lag in signoff/dco_core.toml (the extracted core alone with the inductor, buffer, divider and bias as its load), is 16.86 ps at worst (ss_1v08_85c) against 20 ps, in the `signoff run` of signoff/dco_core.toml of commit 735b83a; that run passed drc, lvs, pex and its planted layout fault (SIGNOFF PASS).
+The drawn core's own row, core_lag in signoff/dco_core.toml (the extracted core alone with the inductor, buffer, divider and bias as its load), is 17.64 ps at worst (ss_1v08_85c) against 20 ps, in the `signoff run` of signoff/dco_core.toml of commit 145964b; that run passed drc, lvs, pex and its planted layout fault (SIGNOFF PASS).
 
-Two rows have no figure at one or two corners on the extracted core, and both stand in `signoff/pending` with their attempts:
-- startup and amplitude_loop at ss_1v08_m40c. The extracted detector reads less of the swing (below), so the loop's target there lies only about 7% under the envelope at full current, and the envelope still creeps 28 ns after enable (doc/notes, "dco_core: on the extracted core the envelope still creeps 28 ns after enable at ss_1v08_m40c", four attempts). The schematic meets both there.
-- amplitude_loop at ss_1v08_85c, where the supply limits the amplitude near the loop's set point, on the schematic too (doc/notes, "dco_amplitude_loop: detector and reference still settling 20 ns after enable", three attempts).
+signoff/dco_crossings.toml holds two locked rows with fast transistors at 85 C and res, cap and hbt at bcs, which the locked corners leave out: pushing at ff_1v20_85c, 105.4 MHz/V against 250 MHz/V, and cover_low at ff_1v20_85c and ff_1v08_85c (1.20 and 1.08 V), 9.531 and 9.538 GHz against 9.6 GHz, on the extracted core in its `signoff run` of commit 145964b (SIGNOFF PASS).
 
-Every other locked row is met at every corner on the extracted core. The rows that moved most from the schematic:
-- amplitude is 6 to 13% higher, because each detector's gate carries about 7 fF of wire to the rails against its 54 fF coupling cap (doc/notes, "dco_amplitude_loop: the extracted detector reads less of the swing"). The pushing follows at tt and ff: 228.5 MHz/V at ff against the row's 250 MHz/V and 170.2 MHz/V on the schematic.
-- digitizer_lag is lower on the extracted core at every corner.
+One row has no figure at two corners on the extracted core, and it stands in `signoff/pending` with its attempts: amplitude_loop at ss_1v08_85c and ss_1v08_m40c.
+- At ss_1v08_85c the supply limits the amplitude near the loop's set point, and the envelope still moves 0.90 mV in the 2 ns before the first step (doc/notes, "dco_amplitude_loop: detector and reference still settling 20 ns after enable", three attempts).
+- At ss_1v08_m40c the loop regulates only a little below the supply's limit, where the amplitude hardly follows `bias`. The 10% step down of the set point moves the envelope only 2.91%, under the 3% that the measurement needs to find a step (doc/notes, "dco_core: on the extracted core the envelope still creeps 28 ns after enable at ss_1v08_m40c", four attempts).
+
+Every other locked row is met at every corner on the extracted core. The loop holds 0.69 to 0.83 V (amplitude row, worst state), which is lowest at ss_1v08_85c, where the supply limits it. The loop's settling after each step of its set point is 17.9 and 18.6 ns at tt and 15.8 and 16.5 ns at ff (amplitude_loop, same run).
 
 The amplitude row is the differential peak at the buffer's input pins, tp and tn. The buffer's gates see about 0.57 of it at tt and 0.61 at ss_1v08_85c through their 38 fF coupling caps (states bench with the gates probed, first drawing, build/exp/gates).
 
-The trim cap is 12.9 um, 250 fF differential, sized on the extracted core (doc/notes, "dco_core: the trim cap sized on the extracted core"). The coverage margins are 1.18% over 10.4 GHz at ss_1v08_85c (10.523 GHz) and 1.26% at ss_1v08_m40c (10.531 GHz), and 1.06% under 9.6 GHz at ff_1v32_m40c (9.499 GHz). range_overlap is at least 1.685 steps (ss_1v08_85c).
+The fine units are 10.2 um coupling caps on 12.48 um by 0.3 um varactors, the range bank's caps 14.35 um, and the trim cap 12.85 um, 248 fF differential, sized on the extracted core (doc/notes, "dco_core: the trim cap sized on the extracted core" and "dco_core: band 0 code 0 above 9.6 GHz with fast transistors at 85 C"). The coverage margins are 1.16% over 10.4 GHz at ss_1v08_85c (10.520 GHz) and 1.06% at ss_1v08_m40c (10.511 GHz), and 1.16% under 9.6 GHz at ff_1v32_m40c (9.489 GHz), 0.65% at ff_1v08_85c (9.538 GHz). range_overlap is at least 1.510 steps (ss_1v08_85c). The fine units are held at 4% over their first size because larger ones raise the pushing at ss_1v08_m40c, where the varactors turn the amplitude's rise with the supply into frequency: with 8% larger units that row read 252.0 MHz/V.
 
-The power row is met with 1.9 mW to spare at typical. `make power-split NETLIST=extracted` (build/power_split/extracted, the extracted core's transistors on each block's own supply meter, b0_c00, where the power peaks) gives:
+The power row is met with 2.12 mW to spare at typical. `make power-split NETLIST=extracted` (build/power_split/extracted, the extracted core of commit 145964b with its transistors on each block's own supply meter, b0_c00, where the power peaks) gives:
 
 | Block | tt_1v20_27c, mW | ff_1v32_m40c, mW |
 |---|---|---|
-| pair, tops and bridges | 6.72 | 7.43 |
-| digitizer 1 (tp to g1) | 3.74 | 5.45 |
-| digitizer 2 (tn to g2) | 3.70 | 5.45 |
-| start-up | 0.00 | 0.02 |
-| amplitude loop | 0.55 | 0.64 |
-| fine and range banks | 0.04 | 0.06 |
-| buffer | 2.85 | 4.50 |
-| divider | 4.22 | 6.86 |
+| pair, tops and bridges | 6.06 | 6.23 |
+| digitizer 1 (tp to g1) | 3.88 | 5.83 |
+| digitizer 2 (tn to g2) | 3.82 | 5.82 |
+| start-up | 0.01 | 0.01 |
+| amplitude loop | 0.81 | 0.92 |
+| fine and range banks | 0.04 | 0.07 |
+| buffer | 2.83 | 4.46 |
+| divider | 4.20 | 6.77 |
 | bias | 0.22 | 0.34 |
 | next stage and supply resistor | 0.02 | 0.07 |
-| total, equal to the states bench's power_mw | 22.07 | 30.83 |
+| total, equal to the states bench's power_mw | 21.88 | 30.53 |
 
 No row bounds the power at ff_1v32_m40c. The 48 um tops and the digitizer's reference at half its current took 1.4 mW off at typical on the schematic (doc/notes, "dco_core: power at typical above 22.5 mW"). The planted fault digitizer_footer_width (tests/faults), a digitizer footer drawn at 24 um where 120 um is meant in the schematic and the layout alike, is extracted again in its copy and fails digitizer_lag at both ss corners (faults: 1 of 1 passed). `make pushing-split` splits the pushing by supply group (doc/notes, "dco_core: pushing split by supply group"); since the supply module was shared with the power split, only its loop group at tt has been run (51 MHz/V, schematic).
 
@@ -94,23 +94,23 @@ Every row that is not met, and every part that is not built yet (the model, the 
 
 ## Layout
 
-`layout/dco_core.py` draws the whole core with klayout.db and the kit's PCells, one script a block and one pen (`layout/kit.py`) for the boxes, via stacks and PCells. `make layout` draws `build/layout/dco_core.gds` and runs the rule script, `make extract` then extracts it with `signoff extract` and merges the fingers, and `make layout-png` redraws the picture below with `layout/plot_core.py`. The pair, tops, bridges, tank caps and trim cap sit at the centre, each digitizer against its top with the neutralising caps beside the g lines, the start sequence with its kick pair below, then the bank row (the 15 fine units interleaved about the range switch), and the amplitude loop at the bottom with its detectors side by side on the centre line. `bias` runs between the vss and vdd lanes. The core is 91,791 um2. The inductor, buffer, divider and bias stay schematic.
+`layout/dco_core.py` draws the whole core with klayout.db and the kit's PCells, one script a block and one pen (`layout/kit.py`) for the boxes, via stacks and PCells. `make layout` draws `build/layout/dco_core.gds` and runs the rule script, `make extract` then extracts it with `signoff extract` and merges the fingers, and `make layout-png` redraws the picture below with `layout/plot_core.py`. The pair, tops, bridges, tank caps and trim cap sit at the centre, each digitizer against its top with the neutralising caps beside the g lines, the start sequence with its kick pair below, then the bank row (the 15 fine units interleaved about the range switch), and the amplitude loop at the bottom with its detectors side by side on the centre line. `bias` runs between the vss and vdd lanes. The core is 99,074 um2. The inductor, buffer, divider and bias stay schematic.
 
 | Check, in `make test` | Result, on the drawing as committed with this table |
 |---|---|
 | the kit's KLayout deck, through signoff's drc (one thread, without density) | 0 errors |
-| signoff's lvs (Magic and Netgen) | match: 287 transistors and the schematic's resistors and caps |
-| signoff's pex, capacitance only | 1,964 wiring capacitors; 243.0 and 245.4 fF on tp and tn, 31.0 fF on each of g1 and g2 |
+| signoff's lvs (Magic and Netgen) | match: 305 transistors and the schematic's resistors and caps |
+| signoff's pex, capacitance only | 3,951 fF of wiring in 2,049 capacitors; 242.6 and 244.9 fF on tp and tn, 31.0 fF on each of g1 and g2 |
 | `layout/check_rules.py` (LU.b and the wide-line spacing rules) | 12 of 12 pass; the farthest N+ lies 13.6 um from a tie |
 | planted layout fault dco_core_g2_via (`tests/faults`, the vias from xdig2's output to the g2 line left out) | caught by lvs |
 
 ![The drawn core](doc/dco_core_layout.png)
 
-Every figure marked extracted comes from the merged netlist. Magic writes each finger as its own transistor (1,387 in the core) and gives a diffusion that two fingers share to one of them, with as=0 or ad=0 on the other. The kit's MOS subcircuit reads as=0 as no layout data and computes those junctions itself, so signoff's own per-finger netlist counts every shared junction twice: it read 4.5 to 6% low in frequency and ran 5.5 times slower than the schematic on the first drawing. `make extract` runs `signoff extract` with `layout/extract.toml`, which names the layout but no `extracted` netlist (signoff refuses to extract while the file that the `extracted` key names is missing), and `layout/merge_fingers.py` merges each transistor's fingers into one device with the summed areas (287 transistors), which both configurations give to signoff through the `extracted` key. signoff checks that it matches the schematic and keeps Magic's capacitance. The core's own wire estimates are gone from the cells; dco_top keeps an estimate of the route from the core to the inductor and the buffer (10 fF a node on tp and tn) and from the buffer to the divider (5 fF a node). The density and antenna rules were not run.
+Every figure marked extracted comes from the merged netlist. Magic writes each finger as its own transistor (1,498 in the core) and gives a diffusion that two fingers share to one of them, with as=0 or ad=0 on the other. The kit's MOS subcircuit reads as=0 as no layout data and computes those junctions itself, so signoff's own per-finger netlist counts every shared junction twice: it read 4.5 to 6% low in frequency and ran 5.5 times slower than the schematic on the first drawing. `make extract` runs `signoff extract` with `layout/extract.toml`, which names the layout but no `extracted` netlist (signoff refuses to extract while the file that the `extracted` key names is missing), and `layout/merge_fingers.py` merges each transistor's fingers into one device with the summed areas (305 transistors), which both configurations give to signoff through the `extracted` key. signoff checks that it matches the schematic and keeps Magic's capacitance. The core's own wire estimates are gone from the cells; dco_top keeps an estimate of the route from the core to the inductor and the buffer (10 fF a node on tp and tn) and from the buffer to the divider (5 fF a node). The density and antenna rules were not run.
 
 ## Corner crossings
 
-`make crossings` ran each block's shortest bench once at the crossings that the locked corners leave out: ss at -40 C and 1.32 V, ff at 85 C and 1.08 V, ss transistors with res and cap at bcs (85 C, 1.08 V), and ff transistors with res and cap at wcs (-40 C, 1.32 V). The table gives the main figures of each run, from the schematic: the digitizer, varactor, cml, ctrl and startup runs are `make crossings` of commit 115d89e (build/crossings), and the amplitude_loop runs are `signoff sim` on the same crossings with the cell and bench as committed (build/L/v20). None of these benches has a row at the crossings; the startup row's limit is 20 ns and the digitizer row's 20 ps.
+`make crossings` ran each block's shortest bench once at the crossings that the locked corners leave out: ss at -40 C and 1.32 V, ff at 85 C and 1.08 V, ss transistors with res and cap at bcs (85 C, 1.08 V), and ff transistors with res and cap at wcs (-40 C, 1.32 V). The table gives the main figures of each run, from the schematic: the digitizer, varactor, cml, ctrl and startup runs are `make crossings` of commit 115d89e (build/crossings), and the amplitude_loop runs are `signoff sim` on the same crossings with the cell and bench as committed (build/L/v20). None of these benches has a row at the crossings; the startup row's limit is 20 ns and the digitizer row's 20 ps. The varactor runs are of the fine bank before its units grew by 4% (commit 145964b). The pushing and cover_low rows with fast transistors at 85 C are locked rows of their own configuration, signoff/dco_crossings.toml, which CI runs (see Results).
 
 | Bench | ss_1v32_m40c | ff_1v08_85c | ss_1v08_85c_bcs | ff_1v32_m40c_wcs |
 |---|---|---|---|---|
