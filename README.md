@@ -178,17 +178,18 @@ The project needs these tools, which come with the machine and are not installed
 
 ## CPU time
 
-`bash .ci/run` ran once on a clean clone of commit fd7b88d, with an empty HOME and a copy of shared beside it, on this machine's 8 cores (2026-12-25). It took 1,171 s and exited 0: the tests, logic build, lint, bank check, the drawing with its rule script (12 of 12) and the extraction passed; signoff/dco.toml ended SIGNOFF OPEN (spec 13 of 21, every failing item in `signoff/pending`; faults 1 of 1) and signoff/dco_core.toml SIGNOFF PASS. Its results table equals the one above, figure for figure. The table gives the wall time of each run in that CI run, read from the times of its run folders, with both configurations side by side. Every run simulates the merged extracted core. The transient benches solve with KLU (`.options klu`), which took the states run at tt from 139 to 93 s with equal figures to the last digit (build/sim, first drawing, each run beside other runs, so the saving is approximate); the noise bench keeps the default solver, because KLU breaks .noise. Every bench integrates with the trapezoidal method (doc/notes, "measure: the time step reads the frequency low, and trapezoidal integration at 2 ps reads it as gear does at 1 ps").
+`bash .ci/run` ran once on a clean clone of commit 4ce6cfc, with an empty HOME and a copy of shared beside it, on this machine's 8 cores (2026-12-26). It took 1,806 s and exited 0: the 164 tests, logic build, lint, bank check, the drawing with its rule script (12 of 12) and the extraction passed; signoff/dco.toml ended SIGNOFF OPEN (spec 14 of 21, every failing item in `signoff/pending`; faults 1 of 1), and signoff/dco_core.toml and signoff/dco_crossings.toml SIGNOFF PASS. Its results table equals the extracted figures of the one above, figure for figure. The table gives the wall time of each run in that CI run, from the times of its run folders (run.log.cmd to run.log), with the three configurations side by side on the 8 cores, so each run shared its core. Every run simulates the merged extracted core. The transient benches solve with KLU (`.options klu`), which took the states run at tt from 139 to 93 s with equal figures to the last digit (build/sim, first drawing, each run beside other runs, so the saving is approximate); the noise bench keeps the default solver, because KLU breaks .noise. Every bench integrates with the trapezoidal method (doc/notes, "measure: the time step reads the frequency low, and trapezoidal integration at 2 ps reads it as gear does at 1 ps").
 
 | Bench | Simulated ns | Step | tt s | ss 85 C s | ss -40 C s | ff s |
 |---|---|---|---|---|---|---|
-| tuning | 93 | 2 ps | 222 (samples 225 to 231) | 214 | 221 | 251 |
-| states | 41 | 2 ps | 98 | 92 | 92 | 102 |
-| pushing | 3 x 33 | 2 ps | 288 | 295 | 288 | 285 |
-| startup | 70 | 2 ps | 161 | 150 | 153 | 171 |
-| amplitude_loop | 78 | 2 ps | 186 | 176 | 181 | 205 |
-| noise | 31 | 2 ps | 123 | | | |
-| system | 80 | 2 ps | 344 | 279 | 314 | 394 |
-| core_lag (dco_core.toml) | 30 | 2 ps | 101 | 130 | 97 | 112 |
+| tuning | 93 | 2 ps | 319 (samples 279 to 323) | 300 | 311 | 340 |
+| states | 41 | 2 ps | 146 | 125 | 141 | 139 |
+| pushing | 3 x 33 | 2 ps | 596 | 603 | 624 | 607 |
+| startup | 70 | 2 ps | 210 | 219 | 232 | 262 |
+| amplitude_loop | 78 | 2 ps | 254 | 252 | 260 | 276 |
+| noise | 31 | 2 ps | 166 | | | |
+| system | 80 | 2 ps | 703 | 603 | 646 | 751 |
+| core_lag (dco_core.toml) | 30 | 2 ps | 250 | 233 | 223 | 251 |
+| dco_crossings.toml, ff at 85 C | | 2 ps | pushing 596 at 1.20 V; tuning 544 at 1.20 V, 578 at 1.08 V | | | |
 
-The runs of signoff/dco.toml add up to about 7,600 s, against about 10,300 s for the schematic without KLU at the last landing; its spec took 1,022 s and its planted fault 117 s. The model bench will add about four runs of the tuning bench's length and a few short block runs, about 1,200 s, and its circuit fault is aimed at a block run, so CI is projected at about 1,350 to 1,450 s on 8 cores with the model in. On 2 cores the present run would take about 1.2 hours.
+The runs of signoff/dco.toml add up to about 12,100 s of wall time in that run, those of dco_core.toml about 960 s and those of dco_crossings.toml about 1,720 s; dco.toml's spec took 1,601 s and its planted fault 158 s. The model bench will add about four runs of the tuning bench's length and a few short block runs. On 2 cores the present run would take about 2 hours, an estimate from the 8 cores kept busy for most of the 1,806 s.
