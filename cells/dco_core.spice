@@ -13,8 +13,9 @@ xrange tp tn band vdd vss dco_range_bank
 xcn1 g2 tp cap_cmim w=6.3u l=6.3u ; 60 ff from tp to xdig2's output, cancels the miller loss of xdig1
 xcn2 g1 tn cap_cmim w=6.3u l=6.3u ; matches xcn1
 
-* fixed tank trim, differential, 248 ff, sized on the extracted core so that band 1 code 15 stays near where it was
-* before the banks grew, about 1.1% above 10.4 GHz at ss
-xctrim tp tn cap_cmim w=12.85u l=12.85u
+* fixed tank trim, differential, 253 ff, sized on the extracted core for about equal margins at both ends of
+* the range with the passives against the transistors: band 0 code 0 with slow transistors and the MIM at bcs,
+* band 1 code 15 with fast transistors and the MIM at wcs
+xctrim tp tn cap_cmim w=12.98u l=12.98u
 
 .ends dco_core

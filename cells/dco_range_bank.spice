@@ -5,12 +5,13 @@ xd1n gate band vss vss sg13_lv_nmos w=2u l=0.13u
 xd2p bias gate vdd vdd sg13_lv_pmos w=1u l=0.13u
 xd2n bias gate vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* 305 fF a node, 155 fF differential with the switch on (scratch ac run of the bank, tt, 10 GHz); grown with
-* the fine bank, so that band 0 reaches under 9.6 GHz with fast transistors at 85 C while the ranges still overlap
-xcp tp xp cap_cmim w=14.35u l=14.35u
-xcn tn xn cap_cmim w=14.35u l=14.35u
+* 320 fF a node, 163 fF differential with the switch on (scratch ac run of the bank, tt, 10 GHz); grown with
+* the fine bank, so that band 0 reaches under 9.6 GHz with slow transistors and the MIM at bcs while the
+* ranges still overlap by more than a fine step at ss_1v08_85c
+xcp tp xp cap_cmim w=14.7u l=14.7u
+xcn tn xn cap_cmim w=14.7u l=14.7u
 
-* differential switch, 6.7 ohm with the plate resistors: a branch q of 13 at 10 GHz in the same run, against 10 for the inductor
+* differential switch, 6.7 ohm with the plate resistors: a branch q of 12.4 at 10 GHz in the same run, against 10 for the inductor
 xms xp gate xn vss sg13_lv_nmos w=100u l=0.13u ng=50
 
 * plate bias: vss when on, vdd when off to keep the junctions reversed

@@ -32,10 +32,10 @@ xrn{i} vgn{i} vb vss rppd w=0.5u l={rb_l}u
 
 # sizes, with their reasons
 SIZES = dict(
-    cc_w=10.2,    # 156 fF coupling, about three times the varactor in inversion
-    var_w=12.48,  # 12.48 um x 0.3 um in 6 fingers of 2.08 um, about 52 fF in inversion; 4% larger units with the
-                  # range bank's 5% take band 0 code 0 under 9.6 GHz with fast transistors at 85 C, while larger
-                  # ones raise the pushing at ss_1v08_m40c, where the varactors turn amplitude into frequency
+    cc_w=10.35,   # 161 fF coupling, about three times the varactor in inversion
+    var_w=12.84,  # 12.84 um x 0.3 um in 6 fingers of 2.14 um, about 54 fF in inversion; units of this size with the
+                  # range bank's caps take band 0 code 0 under 9.6 GHz with slow transistors and the MIM at bcs, while
+                  # larger ones raise the pushing at ss_1v08_m40c, where the varactors turn amplitude into frequency
     var_l=0.3,
     var_ng=6,
     rb_l=80.0,    # 40 kohm bias, Q above 50 against the gate node

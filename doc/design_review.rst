@@ -250,7 +250,7 @@ The core is drawn as one layout (``layout/dco_core.py``), checked by the kit's D
    * - D1
      - The tank wiring of the first drawing (246 and 250 fF on tp and tn against 20 fF a node estimated) took cover_high to 10.067 GHz at ss_1v08_85c, and the schematic's coverage was off centre (0.6% above 10.4 GHz at ss, 2.3% below 9.6 GHz at ff).
      - high
-     - The trim cap is sized on the extracted core: 12.9 um, 250 fF differential, for equal margins at ss and ff (doc/notes, "dco_core: the trim cap sized on the extracted core"); 12.85 um since D9.
+     - The trim cap is sized on the extracted core: 12.9 um, 250 fF differential, for equal margins at ss and ff (doc/notes, "dco_core: the trim cap sized on the extracted core"); 12.98 um since D10.
      - Rows cover_high and cover_low on the extracted core: 10.52 GHz at ss_1v08_85c and 10.53 GHz at ss_1v08_m40c (1.18 and 1.26% over 10.4 GHz), 9.499 GHz at ff_1v32_m40c (1.06% under 9.6 GHz); range_overlap 1.685 steps at worst (ss_1v08_85c).
    * - D2
      - Power at tt was 23.44 mW on the schematic and 23.83 mW on the first extraction, against 23.0 mW for the drawn core.
@@ -292,6 +292,11 @@ The core is drawn as one layout (``layout/dco_core.py``), checked by the kit's D
      - high
      - Fine units 4%, range caps 5% larger, trim retuned (doc/notes, "dco_core: band 0 code 0 above 9.6 GHz with fast transistors at 85 C").
      - dco_crossings.toml: 9.538 GHz, extracted.
+   * - D10
+     - Band 0 code 0 9.640 GHz, ss, MIM bcs.
+     - high
+     - Fine units 3%, range caps 5% larger, trim retuned (doc/notes, "dco_core: band 0 code 0 above 9.6 GHz with slow transistors and the MIM at bcs").
+     - dco_crossings.toml: 9.561 GHz, extracted.
    * - R21
      - CI passes 30 minutes once the extracted core, core_lag, the model bench and three more faults are in (about 17,700 CPU s, estimate).
      - high

@@ -12,8 +12,8 @@ from kit import Pen, draw_alone  # noqa: E402
 FINE_UNITS = 15
 
 # unit sizes of dco_fine_bank
-COUPLING_CAP = 10.2
-VARACTOR_FINGER = 2.08
+COUPLING_CAP = 10.35
+VARACTOR_FINGER = 2.14
 VARACTOR = dict(w=f"{6 * VARACTOR_FINGER:.2f}u", l="0.3u", ng="6")
 # Bent resistors get legs a little under a quarter or a half of the schematic's length, because Magic adds
 # 1.18 um for each bend and LVS compares lengths within 1%. The kit's model then reads them 1.3 to 1.7% short.
@@ -21,7 +21,7 @@ BIAS_RESISTOR = dict(w="0.5u", l="19.115u", b="3")
 DRIVER_SIZES = ((0.3, 0.6, 1), (0.6, 1.2, 1))   # (nmos w, pmos w, pmos fingers) of xd1 and xd2
 
 # sizes of dco_range_bank
-RANGE_CAP = 14.35
+RANGE_CAP = 14.7
 RANGE_SWITCH = dict(w="100u", l="0.13u", ng="50")
 RANGE_FINGERS = 50
 RANGE_RESISTOR = dict(w="0.5u", l="8u", b="0")

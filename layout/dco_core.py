@@ -41,7 +41,7 @@ STRAP_SPACE = 0.3
 # floor plan, y
 VSS_STRAP = (-5.0, -1.6)
 TRIM_Y = -1.4
-TRIM_W = 12.85
+TRIM_W = 12.98
 NMOS_Y = 0.0
 TP_TRUNK = (4.5, 7.5)
 TN_TRUNK = (9.0, 12.0)

@@ -52,4 +52,4 @@ In the `signoff run` of the drawn fix (`make signoff`, build/signoff, 2026-12-26
 
 Every row that was met is still met at every corner, signoff/dco_crossings.toml ends SIGNOFF PASS and signoff/dco_core.toml SIGNOFF PASS (core_lag, drc, lvs, pex, its layout fault). With the hold deck, band 0 code 0 at ff and 1.20 V now reads 9.531 GHz at 85 C and 9.497 GHz at -40 C, with the same amplitudes as before (0.720 and 0.823 V). At ff, 85 C and 1.08 V with res, cap and hbt at wcs, the amplitude is 0.6255 V from 36 to 41 ns against 0.6265 V before; the same deck reads 0.592 V from 21 to 26 ns, because the envelope still rises there. The states bench, whose first state is read from 22 to 26 ns, read 0.593 V at that crossing on 313a8a1 (build/exp/v0/amp23); no configuration runs it.
 
-The lowest frequency with slow transistors and the MIM at bcs is still above 9.6 GHz (9.620 GHz at ss, 1.08 V, 85 C in trial v4, scratch configuration build/exp/x19.toml); widening the range there further needs larger fine units, which this note shows raise the pushing at ss_1v08_m40c.
+With slow transistors and the MIM at bcs the lowest frequency of this fix was still above 9.6 GHz (9.620 GHz at ss, 1.08 V, 85 C in trial v4, 9.640 GHz in the drawn fix); the note "dco_core: band 0 code 0 above 9.6 GHz with slow transistors and the MIM at bcs" takes it from there.
