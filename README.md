@@ -2,7 +2,7 @@
 
 pistontank is a 10 GHz digitally controlled LC oscillator for an X-band FMCW radar chip on IHP SG13G2. The core is a tailless complementary cross-coupled pair whose PMOS sources are fed through two switched top transistors, each gated by a one-inverter digitizer from the opposite tank phase, so that one top is always on in triode. A 15-unit thermometer varactor bank and a one-bit range bank tune the tank, a CML buffer and divide-by-2 deliver divp and divn at half the tank frequency, and a small SystemVerilog controller on the 100 MHz reference registers the tuning word, decodes it to thermometer code and holds the bank still for three edges after enable rises. Everything runs from one 1.2 V rail (1.08 to 1.32 V).
 
-The NMOS pair is cross-coupled at DC, so the tank's common mode is its VGS. The PMOS pair's gates are coupled from the opposite tank node through cap_cmim and biased from `bias`, which dco_amplitude_loop drives from a peak detector referred to the common mode. A folded-cascode amplifier, with a DC gain of 40 to 120 where `bias` runs at the locked corners (30 to 45 with fast transistors at 85 C), compares the detector with a set point that moves 2.3 to 3.9 mV over 1.14 to 1.26 V. In the pushing bench of the run below (state b0_c00, read from 21.8 to 24 ns) the differential peak moves 0.04 V per volt of supply at ff_1v32_m40c, 0.17 V/V at tt_1v20_27c and 0.27 V/V with fast transistors at 85 C (ff_1v20_85c), but 0.64 V/V at ss_1v08_85c and 0.94 V/V at ss_1v08_m40c, where the supply limits the swing. The replica detector is a double of one peak detector, and the detector gates are held on their bias while the core precharges. At tt and ff the amplitude_loop bench of the same run reads settling within 2% in 15.8 to 18.6 ns after each step of the set point. Each digitizer is an inverter whose two gates are coupled from its tank node and biased from constant-current replicas, and a 60 fF cap_cmim from each tank node to the opposite digitizer's output cancels the real part of the digitizers' Miller current. At enable, dco_startup holds tn low, precharges the gates and `bias`, keeps both tops off, releases the kick when a level detector sees `bias` near vss, and holds the gates on a low impedance for about 2 ns after the release. amp_low, a static input tied low in use, lowers the loop's set point so that the amplitude falls by about 10%.
+The NMOS pair is cross-coupled at DC, so the tank's common mode is its VGS. The PMOS pair's gates are coupled from the opposite tank node through cap_cmim and biased from `bias`, which dco_amplitude_loop drives from a peak detector referred to the common mode. A folded-cascode amplifier, with a DC gain of 40 to 120 where `bias` runs at the locked corners (30 to 45 with fast transistors at 85 C), compares the detector with a set point that moves 2.3 to 3.9 mV over 1.14 to 1.26 V. In the pushing bench of the run below (state b0_c00, read from 21.8 to 24 ns) the differential peak moves 0.04 V per volt of supply at ff_1v32_m40c, 0.20 V/V at tt_1v20_27c and 0.28 V/V with fast transistors at 85 C (ff_1v20_85c), but 0.69 V/V at ss_1v08_85c and 0.99 V/V at ss_1v08_m40c, where the supply limits the swing. The replica detector is a double of one peak detector, and the detector gates are held on their bias while the core precharges. At tt and ff the amplitude_loop bench of the same run reads settling within 2% in 15.9 to 18.5 ns after each step of the set point. Each digitizer is an inverter whose two gates are coupled from its tank node and biased from constant-current replicas, and a 60 fF cap_cmim from each tank node to the opposite digitizer's output cancels the real part of the digitizers' Miller current. At enable, dco_startup holds tn low, precharges the gates and `bias`, keeps both tops off, releases the kick when a level detector sees `bias` near vss, and holds the gates on a low impedance for about 2 ns after the release. amp_low, a static input tied low in use, lowers the loop's set point so that the amplitude falls by about 10%.
 
 ```
  clk, rst_n, band, fine[3:0]            enable (pin)      amp_low (tied low)
@@ -29,64 +29,73 @@ The NMOS pair is cross-coupled at DC, so the tank's common mode is its VGS. The 
 
 ## Results
 
-Every figure outside the parentheses is from the drawn core, extracted and merged (see Layout), in the `signoff run` of signoff/dco.toml of commit 145964b on this machine (build/signoff/dco, 2026-12-26), printed by `python3 benches/results_table.py --signoff build/signoff/dco --beside build/corners_schematic,build/mismatch_schematic`. The figure in parentheses is the core's schematic at the same commit, from `make corners VIEW=schematic` with the benches that have rows and the ten mismatch samples of tuning with `--schematic` (build/corners_schematic, build/mismatch_schematic). The mismatch rows are the worst of the ten fixed-seed samples at typical. "no value" means that the bench's measurement refused the run; its reason stands below and in `signoff/pending`.
+Every figure outside the parentheses is from the drawn core, extracted and merged (see Layout), in the `signoff run` of signoff/dco.toml of commit fc2da4c on this machine (build/signoff/dco, 2026-12-26), printed by `python3 benches/results_table.py --signoff build/signoff/dco --beside build/corners_schematic,build/mismatch_schematic`. The figure in parentheses is the core's schematic at the same commit, from `make corners VIEW=schematic` with the benches that have rows and the ten mismatch samples of tuning with `--schematic` (build/corners_schematic, build/mismatch_schematic). The mismatch rows are the worst of the ten fixed-seed samples at typical. "no value" means that the bench's measurement refused the run; its reason stands below and in `signoff/pending`.
 
 | Row | Limit | tt_1v20_27c | ss_1v08_85c | ss_1v08_m40c | ff_1v32_m40c | Status |
 |---|---|---|---|---|---|---|
 | model_agreement | at most 0.5 % | not run (not run) | not run (not run) | not run (not run) | not run (not run) | not built |
-| function_tt | at least 3 % | 6.213 (7.492) |  |  |  | met |
-| function | at least 3 % | 6.213 (7.492) | 6.563 (7.945) | 6.551 (7.897) | 5.724 (6.918) | met |
-| pushing | at most 250 MHz/V | 101 (195.9) | 100 (190.4) | 229.2 (381.2) | 124.3 (156.3) | met |
-| cover_low | at most 9.6 GHz | 9.344 (9.618) | 9.202 (9.472) | 9.183 (9.436) | 9.489 (9.754) | met |
-| cover_high | at least 10.4 GHz | 10.69 (11.32) | 10.52 (11.14) | 10.51 (11.11) | 10.86 (11.47) | met |
-| range_overlap | at least 1 steps | 2.945 (3.241) | 1.51 (1.813) | 1.758 (2.002) | 4.325 (4.52) | met |
-| fine_monotonic | at least 0 MHz | 41.15 (48.6) | 38.22 (46.2) | 39.74 (47.13) | 43.72 (44.17) | met |
-| fine_step | at most 90 MHz | 60.42 (83.21) | 55.15 (73.65) | 56.02 (75.11) | 65.03 (112.3) | met |
-| fine_monotonic_mismatch | at least 0 MHz | 40.05 (worst of 10) (47.52 (worst of 10)) |  |  |  | met |
-| fine_step_mismatch | at most 90 MHz | 61.14 (worst of 10) (89.15 (worst of 10)) |  |  |  | met |
-| amplitude_loop | at most 20 % | 0.6289 (0.4123) | no value (no value) | no value (no value) | 0.2877 (no value) | missed |
-| startup | at most 20 ns | 6.815 (15.33) | 11.53 (7.141) | 10.93 (6.491) | 1.671 (12.56) | met |
-| digitizer_lag | at most 20 ps | 13.44 (15.49) | 17.64 (18.02) | 15.96 (17.22) | 11.19 (14.09) | met |
-| amplitude | at least 0.6 V | 0.8267 (0.6862) | 0.6868 (0.6444) | 0.7896 (0.765) | 0.8194 (0.6424) | met |
-| power | at most 24 mW | 21.88 (21.41) |  |  |  | met |
-| phase_noise | at most -100 dBc/Hz | -112.6 (-111) |  |  |  | met (stretch) |
+| function_tt | at least 3 % | 6.493 (7.8) |  |  |  | met |
+| function | at least 3 % | 6.493 (7.8) | 6.857 (8.259) | 6.846 (8.199) | 5.989 (7.21) | met |
+| pushing | at most 250 MHz/V | 104.1 (206.2) | 110.7 (193) | 236.1 (365.2) | 144.1 (197.2) | met |
+| cover_low | at most 9.6 GHz | 9.265 (9.528) | 9.123 (9.382) | 9.104 (9.347) | 9.41 (9.665) | met |
+| cover_high | at least 10.4 GHz | 10.65 (11.26) | 10.47 (11.08) | 10.46 (11.06) | 10.81 (11.41) | met |
+| range_overlap | at least 1 steps | 2.673 (2.938) | 1.202 (1.541) | 1.453 (1.742) | 4.023 (4.189) | met |
+| fine_monotonic | at least 0 MHz | 41.22 (48.58) | 38.44 (46.39) | 39.96 (47.24) | 43.8 (45.64) | met |
+| fine_step | at most 90 MHz | 61.46 (83.85) | 56.07 (74.73) | 56.97 (76.26) | 66.49 (112.1) | met |
+| fine_monotonic_mismatch | at least 0 MHz | 40.74 (worst of 10) (47.53 (worst of 10)) |  |  |  | met |
+| fine_step_mismatch | at most 90 MHz | 62.24 (worst of 10) (88.52 (worst of 10)) |  |  |  | met |
+| amplitude_loop | at most 20 % | 0.7302 (0.4196) | no value (no value) | no value (no value) | 0.3266 (no value) | missed |
+| startup | at most 20 ns | 6.847 (4.044) | 11.83 (7.464) | 10.96 (6.547) | 1.682 (12.56) | met |
+| digitizer_lag | at most 20 ps | 13.53 (15.59) | 17.91 (18.23) | 16.16 (17.43) | 11.21 (14.34) | met |
+| amplitude | at least 0.6 V | 0.8258 (0.7164) | 0.6736 (0.6342) | 0.7769 (0.7527) | 0.8195 (0.671) | met |
+| power | at most 24 mW | 22.03 (21.54) |  |  |  | met |
+| phase_noise | at most -100 dBc/Hz | -112.7 (-111.1) |  |  |  | met (stretch) |
 | logic_bench | at most 0 | not run (not run) |  |  |  | not built |
 | logic_reset | at most 0 | not run (not run) |  |  |  | not built |
 | flow_setup | at least 0 ns | not run (not run) |  |  |  | not built |
 | flow_hold | at least 0 ns | not run (not run) |  |  |  | not built |
 | flow_route | at most 0 | not run (not run) |  |  |  | not built |
 
-The schematic has no tank wiring, while the extracted core carries about 245 fF a node on tp and tn, and the trim is sized for the drawn core. So the schematic reads every frequency about 3% high, and its cover_low (9.618 GHz at tt, 9.754 GHz at ff) and fine_step at ff (112 MHz) miss their limits. Its detector gates carry no wiring either, so the detector reads more of the swing and the loop holds the amplitude 3 to 22% lower than on the drawn core, where the pair's current sets the amplitude and the amplitude follows `bias` more steeply. There the schematic's loop settles more slowly after enable at tt and ff_1v32_m40c (start-up 15.3 and 12.6 ns) and rings at ff_1v32_m40c (amplitude_loop no value), and its pushing at ss_1v08_m40c reads 381 MHz/V in state b1_c15, the bench's last, where the envelope still moves by up to 7% within the state. The rows are judged on the drawn core, and the schematic's figures stand beside them for comparison.
+The schematic has no tank wiring, while the extracted core carries about 245 fF a node on tp and tn, and the trim is sized for the drawn core. So the schematic reads every frequency about 3% high, and its cover_low at ff (9.665 GHz) and fine_step at ff (112 MHz) miss their limits. Its detector gates carry no wiring either, so the detector reads more of the swing and the loop holds the amplitude 3 to 18% lower than on the drawn core (amplitude row), where the pair's current sets the amplitude and the amplitude follows `bias` more steeply. The schematic starts more slowly at ff_1v32_m40c (12.6 ns against 1.7 ns), its amplitude_loop has a figure at tt alone (at ff_1v32_m40c and ss_1v08_m40c the envelope still moves 7.9 and 8 mV in the 2 ns before the second step, at ss_1v08_85c 1.37 mV before the first), and its pushing at ss_1v08_m40c reads 365 MHz/V in state b1_c15, the bench's last, where the envelope still moves by up to 8% within the state. The rows are judged on the drawn core, and the schematic's figures stand beside them for comparison.
 
-The drawn core's own row, core_lag in signoff/dco_core.toml (the extracted core alone with the inductor, buffer, divider and bias as its load), is 17.64 ps at worst (ss_1v08_85c) against 20 ps, in the `signoff run` of signoff/dco_core.toml of commit 145964b; that run passed drc, lvs, pex and its planted layout fault (SIGNOFF PASS).
+The drawn core's own row, core_lag in signoff/dco_core.toml (the extracted core alone with the inductor, buffer, divider and bias as its load), is 17.91 ps at worst (ss_1v08_85c) against 20 ps, in the `signoff run` of signoff/dco_core.toml of commit fc2da4c; that run passed drc, lvs, pex and its planted layout fault (SIGNOFF PASS).
 
-signoff/dco_crossings.toml holds two locked rows with fast transistors at 85 C and res, cap and hbt at bcs, which the locked corners leave out: pushing at ff_1v20_85c, 105.4 MHz/V against 250 MHz/V, and cover_low at ff_1v20_85c and ff_1v08_85c (1.20 and 1.08 V), 9.531 and 9.538 GHz against 9.6 GHz, on the extracted core in its `signoff run` of commit 145964b (SIGNOFF PASS).
+signoff/dco_crossings.toml holds three locked rows at crossings that the locked corners leave out: pushing with fast transistors at 85 C and res, cap and hbt at bcs (ff_1v20_85c), 107.0 MHz/V against 250 MHz/V, and cover_low and cover_high at the six corners below, with fast transistors at 85 C and with the passives against the transistors, where the MIM spread works against each end of the range. Every row is met there on the extracted core in the `signoff run` of that configuration of commit fc2da4c:
+
+| Corner | Transistors, res, cap and hbt, supply, temperature | cover_low, GHz (at most 9.6) | cover_high, GHz (at least 10.4) |
+|---|---|---|---|
+| ff_1v20_85c | ff, bcs, 1.20 V, 85 C | 9.452 | 10.82 |
+| ff_1v08_85c | ff, bcs, 1.08 V, 85 C | 9.459 | 10.81 |
+| ss_1v08_85c_bcs | ss, bcs, 1.08 V, 85 C | 9.561 (0.40% under 9.6) | 10.88 |
+| ss_1v08_m40c_bcs | ss, bcs, 1.08 V, -40 C | 9.541 (0.62% under) | 10.87 |
+| ff_1v32_85c_wcs | ff, wcs, 1.32 V, 85 C | 9.039 | 10.464 (0.62% over 10.4) |
+| ff_1v32_m40c_wcs | ff, wcs, 1.32 V, -40 C | 9.007 | 10.443 (0.41% over) |
 
 One row has no figure at two corners on the extracted core, and it stands in `signoff/pending` with its attempts: amplitude_loop at ss_1v08_85c and ss_1v08_m40c.
 - At ss_1v08_85c the supply limits the amplitude near the loop's set point, and the envelope still moves 0.90 mV in the 2 ns before the first step (doc/notes, "dco_amplitude_loop: detector and reference still settling 20 ns after enable", three attempts).
-- At ss_1v08_m40c the loop regulates only a little below the supply's limit, where the amplitude hardly follows `bias`. The 10% step down of the set point moves the envelope only 2.91%, under the 3% that the measurement needs to find a step (doc/notes, "dco_core: on the extracted core the envelope still creeps 28 ns after enable at ss_1v08_m40c", four attempts).
+- At ss_1v08_m40c the loop regulates only a little below the supply's limit, where the amplitude hardly follows `bias`. The 10% step down of the set point moves the envelope only 2.55%, under the 3% that the measurement needs to find a step (doc/notes, "dco_core: on the extracted core the envelope still creeps 28 ns after enable at ss_1v08_m40c", four attempts).
 
-Every other locked row is met at every corner on the extracted core. The loop holds 0.69 to 0.83 V (amplitude row, worst state), which is lowest at ss_1v08_85c, where the supply limits it. The loop's settling after each step of its set point is 17.9 and 18.6 ns at tt and 15.8 and 16.5 ns at ff (amplitude_loop, same run).
+Every other locked row is met at every corner on the extracted core. The loop holds 0.67 to 0.83 V (amplitude row, worst state), which is lowest at ss_1v08_85c, where the supply limits it. The loop's settling after each step of its set point is 17.1 and 18.5 ns at tt and 15.9 and 16.6 ns at ff (amplitude_loop, same run).
 
 The amplitude row is the differential peak at the buffer's input pins, tp and tn. The buffer's gates see about 0.57 of it at tt and 0.61 at ss_1v08_85c through their 38 fF coupling caps (states bench with the gates probed, first drawing, build/exp/gates).
 
-The fine units are 10.2 um coupling caps on 12.48 um by 0.3 um varactors, the range bank's caps 14.35 um, and the trim cap 12.85 um, 248 fF differential, sized on the extracted core (doc/notes, "dco_core: the trim cap sized on the extracted core" and "dco_core: band 0 code 0 above 9.6 GHz with fast transistors at 85 C"). The coverage margins are 1.16% over 10.4 GHz at ss_1v08_85c (10.520 GHz) and 1.06% at ss_1v08_m40c (10.511 GHz), and 1.16% under 9.6 GHz at ff_1v32_m40c (9.489 GHz), 0.65% at ff_1v08_85c (9.538 GHz). range_overlap is at least 1.510 steps (ss_1v08_85c). The fine units are held at 4% over their first size because larger ones raise the pushing at ss_1v08_m40c, where the varactors turn the amplitude's rise with the supply into frequency: with 8% larger units that row read 252.0 MHz/V.
+The fine units are 10.35 um coupling caps on 12.84 um by 0.3 um varactors, the range bank's caps 14.7 um, and the trim cap 12.98 um, 253 fF differential, sized on the extracted core (doc/notes, "dco_core: the trim cap sized on the extracted core" and "dco_core: band 0 code 0 above 9.6 GHz with slow transistors and the MIM at bcs"). The coverage margins at the locked corners are 0.70% over 10.4 GHz at ss_1v08_85c (10.472 GHz) and 0.61% at ss_1v08_m40c (10.463 GHz), and 1.98% under 9.6 GHz at ff_1v32_m40c (9.410 GHz). With the passives against the transistors they are 0.41% over 10.4 GHz (ff_1v32_m40c_wcs) and 0.40% under 9.6 GHz (ss_1v08_85c_bcs), the narrowest of all. range_overlap is at least 1.202 steps (ss_1v08_85c). The fine units stay at 7% over their first size because larger ones raise the pushing at ss_1v08_m40c, where the varactors turn the amplitude's rise with the supply into frequency: that row reads 236.1 MHz/V, and read 243.1 MHz/V with units 4.5% larger still in a trial on the extracted netlist.
 
-The power row is met with 2.12 mW to spare at typical. `make power-split NETLIST=extracted` (build/power_split/extracted, the extracted core of commit 145964b with its transistors on each block's own supply meter, b0_c00, where the power peaks) gives:
+The power row is met with 1.97 mW to spare at typical. `make power-split NETLIST=extracted` (build/power_split/extracted, the extracted core of commit fc2da4c with its transistors on each block's own supply meter, b0_c00, where the power peaks) gives:
 
 | Block | tt_1v20_27c, mW | ff_1v32_m40c, mW |
 |---|---|---|
-| pair, tops and bridges | 6.06 | 6.23 |
-| digitizer 1 (tp to g1) | 3.88 | 5.83 |
-| digitizer 2 (tn to g2) | 3.82 | 5.82 |
-| start-up | 0.01 | 0.01 |
+| pair, tops and bridges | 6.26 | 6.38 |
+| digitizer 1 (tp to g1) | 3.83 | 5.81 |
+| digitizer 2 (tn to g2) | 3.83 | 5.84 |
+| start-up | 0.00 | 0.02 |
 | amplitude loop | 0.81 | 0.92 |
-| fine and range banks | 0.04 | 0.07 |
+| fine and range banks | 0.03 | 0.06 |
 | buffer | 2.83 | 4.46 |
 | divider | 4.20 | 6.77 |
 | bias | 0.22 | 0.34 |
 | next stage and supply resistor | 0.02 | 0.07 |
-| total, equal to the states bench's power_mw | 21.88 | 30.53 |
+| total, equal to the states bench's power_mw | 22.03 | 30.67 |
 
 No row bounds the power at ff_1v32_m40c. The 48 um tops and the digitizer's reference at half its current took 1.4 mW off at typical on the schematic (doc/notes, "dco_core: power at typical above 22.5 mW"). The planted fault digitizer_footer_width (tests/faults), a digitizer footer drawn at 24 um where 120 um is meant in the schematic and the layout alike, is extracted again in its copy and fails digitizer_lag at both ss corners (faults: 1 of 1 passed). `make pushing-split` splits the pushing by supply group (doc/notes, "dco_core: pushing split by supply group"); since the supply module was shared with the power split, only its loop group at tt has been run (51 MHz/V, schematic).
 
@@ -100,7 +109,7 @@ Every row that is not met, and every part that is not built yet (the model, the 
 |---|---|
 | the kit's KLayout deck, through signoff's drc (one thread, without density) | 0 errors |
 | signoff's lvs (Magic and Netgen) | match: 305 transistors and the schematic's resistors and caps |
-| signoff's pex, capacitance only | 3,951 fF of wiring in 2,049 capacitors; 242.6 and 244.9 fF on tp and tn, 31.0 fF on each of g1 and g2 |
+| signoff's pex, capacitance only | 3,953 fF of wiring in 2,049 capacitors; 242.1 and 244.4 fF on tp and tn, 31.0 fF on each of g1 and g2 |
 | `layout/check_rules.py` (LU.b and the wide-line spacing rules) | 12 of 12 pass; the farthest N+ lies 13.6 um from a tie |
 | planted layout fault dco_core_g2_via (`tests/faults`, the vias from xdig2's output to the g2 line left out) | caught by lvs |
 
@@ -110,18 +119,18 @@ Every figure marked extracted comes from the merged netlist. Magic writes each f
 
 ## Corner crossings
 
-`make crossings` ran each block's shortest bench once at the crossings that the locked corners leave out: ss at -40 C and 1.32 V, ff at 85 C and 1.08 V, ss transistors with res and cap at bcs (85 C, 1.08 V), and ff transistors with res and cap at wcs (-40 C, 1.32 V). The table gives the main figures of each run, from the schematic: the digitizer, varactor, cml, ctrl and startup runs are `make crossings` of commit 115d89e (build/crossings), and the amplitude_loop runs are `signoff sim` on the same crossings with the cell and bench as committed (build/L/v20). None of these benches has a row at the crossings; the startup row's limit is 20 ns and the digitizer row's 20 ps. The varactor runs are of the fine bank before its units grew by 4% (commit 145964b). The pushing and cover_low rows with fast transistors at 85 C are locked rows of their own configuration, signoff/dco_crossings.toml, which CI runs (see Results).
+`make crossings` runs each block's shortest bench once at the crossings that the locked corners leave out: ss at -40 C and 1.32 V, ff at 85 C and 1.08 V, ss transistors with res, cap and hbt at bcs (85 C, 1.08 V), and ff transistors with them at wcs (-40 C, 1.32 V). The table gives the main figures of each run of commit fc2da4c: the varactor, startup and amplitude_loop runs are `make crossings CROSSING_BENCHES=varactor,startup,amplitude_loop` (build/crossings), and the digitizer, cml and ctrl runs are `python3 benches/crossings.py --benches digitizer,cml,ctrl --out build/crossings_blocks`. startup and amplitude_loop run the whole IP with the extracted core; the others run their block's schematic, and the varactor row is read at 1.20 V. None of these benches has a row at these crossings; the startup row's limit is 20 ns, the digitizer row's 20 ps and the amplitude_loop row's 20%. The coverage and pushing rows at crossings are locked rows of their own configuration, signoff/dco_crossings.toml, which CI runs (see Results).
 
 | Bench | ss_1v32_m40c | ff_1v08_85c | ss_1v08_85c_bcs | ff_1v32_m40c_wcs |
 |---|---|---|---|---|
-| digitizer | lag 16.5 ps, 5.45 mW | lag 15.2 ps, 4.51 mW | lag 18.6 ps, 3.2 mW | lag 14.9 ps, 7.21 mW |
-| varactor | bank on 574 fF, off 255 fF, Q on 20.1 | bank on 567 fF, off 260 fF, Q on 20.2 | bank on 539 fF, off 248 fF, Q on 20.9 | bank on 605 fF, off 265 fF, Q on 19.3 |
-| cml | ratio 0.500012, 0.500002 at 10.75 GHz, clock VDS min 0.241 V | ratio 0.5, 0.500004 at 10.75 GHz, clock VDS min 0.243 V | ratio 0.50001, 0.500004 at 10.75 GHz, clock VDS min 0.219 V | ratio 0.500007, 0.500005 at 10.75 GHz, clock VDS min 0.245 V |
-| ctrl | reset 0, hold 0, follow 0 errors, rise 82 ps | reset 0, hold 0, follow 0 errors, rise 83.1 ps | reset 0, hold 0, follow 0 errors, rise 114 ps | reset 0, hold 0, follow 0 errors, rise 65.4 ps |
-| startup | 2.84 ns, second 2.62 ns, off 0.232 mA | 4.18 ns, second 4.16 ns, off 0.164 mA | 5.83 ns, second 5.78 ns, off 0.158 mA | 1.32 ns, second 1.29 ns, off 0.243 mA |
-| amplitude_loop | overshoot 3.9% | overshoot 0.48% | overshoot 0.87% | overshoot 0.61% |
+| digitizer | lag 16.6 ps, 4.73 mW | lag 15.2 ps, 4.03 mW | lag 18.6 ps, 2.88 mW | lag 14.9 ps, 6.24 mW |
+| varactor | bank on 591 fF, off 245 fF, Q on 19.6 | bank on 585 fF, off 252 fF, Q on 19.6 | bank on 555 fF, off 239 fF, Q on 20.3 | bank on 625 fF, off 256 fF, Q on 18.8 |
+| cml | ratio 0.500012, 0.500004 at 10.75 GHz, clock VDS min 0.241 V | ratio 0.5, 0.500001 at 10.75 GHz, clock VDS min 0.243 V | ratio 0.50001, 0.500002 at 10.75 GHz, clock VDS min 0.219 V | ratio 0.500007, 0.500003 at 10.75 GHz, clock VDS min 0.245 V |
+| ctrl | reset 0, hold 0, follow 0 errors, rise 81.8 ps | reset 0, hold 0, follow 0 errors, rise 82.8 ps | reset 0, hold 0, follow 0 errors, rise 114 ps | reset 0, hold 0, follow 0 errors, rise 65.7 ps |
+| startup | no figure: the envelope still spans 3.55% of its mean over the last 5 ns before 30 ns | 6.19 ns, second 6.19 ns, off 0.363 mA | 9.82 ns, second 9.69 ns, off 0.323 mA | 1.77 ns, second 1.75 ns, off 0.570 mA |
+| amplitude_loop | no figure: the envelope still moves 5.53 mV in the 2 ns before the first step | overshoot 0.51% | no figure: the envelope still moves 0.754 mV in the 2 ns before the second step | overshoot 0.44% |
 
-At 115d89e the amplitude_loop bench failed everywhere at the crossings: at ss_1v32_m40c ngspice found no operating point with enable low, and at the other three the envelope still moved before the first step or moved by less than 3%. Mending amp_low's switch (doc/notes, "dco_amplitude_loop: detector and reference still settling 20 ns after enable") fixed the steps, and the row's limit of 20% is met at all four crossings. Four nodes of the loop that floated with enable low made the operating point hard to find; they are now held while enable is low (see Results).
+With slow transistors at these crossings the loop is still settling when the benches read it, as at the locked ss corners, where amplitude_loop stands in `signoff/pending`. The same three runs on the extracted core of 8ef8bf4, before the banks last grew, gave no figure either (3.81% span, 5.28 mV and 0.88 mV; `signoff sim` in a checkout of that commit, build/x19/old). No configuration runs these benches at these crossings; the three misses are listed in `signoff/pending` (crossings_startup, crossings_amplitude_loop).
 
 ## Running it
 
@@ -193,3 +202,5 @@ The project needs these tools, which come with the machine and are not installed
 | dco_crossings.toml, ff at 85 C | | 2 ps | pushing 596 at 1.20 V; tuning 544 at 1.20 V, 578 at 1.08 V | | | |
 
 The runs of signoff/dco.toml add up to about 12,100 s of wall time in that run, those of dco_core.toml about 960 s and those of dco_crossings.toml about 1,720 s; dco.toml's spec took 1,601 s and its planted fault 158 s. The model bench will add about four runs of the tuning bench's length and a few short block runs. On 2 cores the present run would take about 2 hours, an estimate from the 8 cores kept busy for most of the 1,806 s.
+
+signoff/dco_crossings.toml has since gained the tuning bench at four more corners, with the passives against the transistors. In the `make signoff` of commit fc2da4c on this machine (2026-12-26), with the three configurations side by side and, during its last 10 minutes or so, the design runs of the crossings beside them, its spec took 1,010 s, dco.toml's spec 2,392 s and its planted fault 204 s.
