@@ -5,7 +5,7 @@ xd1n gate band vss vss sg13_lv_nmos w=2u l=0.13u
 xd2p bias gate vdd vdd sg13_lv_pmos w=1u l=0.13u
 xd2n bias gate vss vss sg13_lv_nmos w=0.5u l=0.13u
 
-* 320 fF a node, 163 fF differential with the switch on (scratch ac run of the bank, tt, 10 GHz); grown with
+* 324 fF a node, 163 fF differential with the switch on (scratch ac run of the bank, tt, 10 GHz); grown with
 * the fine bank, so that band 0 reaches under 9.6 GHz with slow transistors and the MIM at bcs while the
 * ranges still overlap by more than a fine step at ss_1v08_85c
 xcp tp xp cap_cmim w=14.7u l=14.7u

@@ -23,7 +23,7 @@ The trim alone (t1) meets both crossings with 0.07% under 9.6 GHz and 0.17% over
 
 ## Fix
 
-Fine unit: coupling cap 10.35 um (161 fF), varactor 12.84 um by 0.3 um in six fingers of 2.14 um. Range bank: caps 14.7 um (320 fF a node, 163 fF differential with the switch on and a branch Q of 12.4, scratch ac run of the bank at tt, 10 GHz, build/exp/rq). Trim: 12.98 um. Drawn in layout/dco_bank_row.py (COUPLING_CAP, VARACTOR_FINGER, RANGE_CAP) and layout/dco_core.py (TRIM_W); DRC and LVS pass and the core's area is unchanged.
+Fine unit: coupling cap 10.35 um (161 fF), varactor 12.84 um by 0.3 um in six fingers of 2.14 um. Range bank: caps 14.7 um (324 fF a node, 163 fF differential with the switch on and a branch Q of 12.4, scratch ac run of the bank at tt, 10 GHz, build/exp/rq). Trim: 12.98 um. Drawn in layout/dco_bank_row.py (COUPLING_CAP, VARACTOR_FINGER, RANGE_CAP) and layout/dco_core.py (TRIM_W); DRC and LVS pass and the core's area is unchanged.
 
 ## Result
 
