@@ -79,7 +79,7 @@ Every other locked row is met at every corner on the extracted core. The loop ho
 
 The amplitude row is the differential peak at the buffer's input pins, tp and tn. The buffer's gates see about 0.57 of it at tt and 0.61 at ss_1v08_85c through their 38 fF coupling caps (states bench with the gates probed, first drawing, build/exp/gates).
 
-The fine units are 10.35 um coupling caps on 12.84 um by 0.3 um varactors, the range bank's caps 14.7 um, and the trim cap 12.98 um, 253 fF differential, sized on the extracted core (doc/notes, "dco_core: the trim cap sized on the extracted core" and "dco_core: band 0 code 0 above 9.6 GHz with slow transistors and the MIM at bcs"). The coverage margins at the locked corners are 0.70% over 10.4 GHz at ss_1v08_85c (10.472 GHz) and 0.61% at ss_1v08_m40c (10.463 GHz), and 1.98% under 9.6 GHz at ff_1v32_m40c (9.410 GHz). With the passives against the transistors they are 0.41% over 10.4 GHz (ff_1v32_m40c_wcs) and 0.40% under 9.6 GHz (ss_1v08_85c_bcs), the narrowest of all. range_overlap is at least 1.202 steps (ss_1v08_85c). The fine units stay at 7% over their first size because larger ones raise the pushing at ss_1v08_m40c, where the varactors turn the amplitude's rise with the supply into frequency: that row reads 236.1 MHz/V, and read 243.1 MHz/V with units 4.5% larger still in a trial on the extracted netlist.
+The fine units are 10.35 um coupling caps on 12.84 um by 0.3 um varactors, the range bank's caps 14.7 um, and the trim cap 12.98 um, 253 fF differential, sized on the extracted core (doc/notes, "dco_core: the trim cap sized on the extracted core" and "dco_core: band 0 code 0 above 9.6 GHz with slow transistors and the MIM at bcs"). The coverage margins at the locked corners are 0.70% over 10.4 GHz at ss_1v08_85c (10.472 GHz) and 0.61% at ss_1v08_m40c (10.463 GHz), and 1.98% under 9.6 GHz at ff_1v32_m40c (9.410 GHz). With the passives against the transistors they are 0.41% over 10.4 GHz (ff_1v32_m40c_wcs) and 0.40% under 9.6 GHz (ss_1v08_85c_bcs), the narrowest of all. range_overlap is at least 1.202 steps (ss_1v08_85c). The fine units stay at 7% over their first size because larger ones raise the pushing at ss_1v08_m40c, where the varactors turn the amplitude's rise with the supply into frequency: that row reads 236.1 MHz/V, and read 243.1 MHz/V in a trial on the extracted netlist with units about 1.5% larger than these.
 
 The power row is met with 1.97 mW to spare at typical. `make power-split NETLIST=extracted` (build/power_split/extracted, the extracted core of commit fc2da4c with its transistors on each block's own supply meter, b0_c00, where the power peaks) gives:
 

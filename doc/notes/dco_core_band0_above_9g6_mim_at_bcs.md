@@ -4,11 +4,11 @@ The locked corners pair slow transistors with res, cap and hbt at wcs and fast t
 
 ## Cause
 
-The kit spreads cap_cmim by 10% either way, and MIM caps make up much of the tank: the trim cap, the range bank's caps and the fine units' coupling caps. The MIM corner alone moves the frequency by about 2.3%. The trim had been set for margins of about 1.1% at both ends of the locked corners, so band 0 code 0 at ss and bcs sat 0.42% above 9.6 GHz, while band 1 code 15 at ff and wcs kept 0.88% over 10.4 GHz. The ratio of the highest to the lowest frequency across the two crossings, 10.492 / 9.640 = 1.0884, already exceeded 10.4 / 9.6 = 1.0833: retuning the trim alone would meet both rows, but with about 0.2% to spare at each end. A wider range against the fixed capacitance buys the margin.
+The kit spreads cap_cmim by 10% either way, and MIM caps make up much of the tank: the trim cap, the range bank's caps and the fine units' coupling caps. At ss, 1.08 V and 85 C, moving res, cap and hbt from wcs to bcs lifts band 0 code 0 by 4.8%, from 9.202 to 9.640 GHz (signoff run of 8ef8bf4 and build/x19/base_ss_1v08_85c_bcs). The trim had been set for margins of about 1.1% at both ends of the locked corners, so band 0 code 0 at ss and bcs sat 0.42% above 9.6 GHz, while band 1 code 15 at ff and wcs kept 0.88% over 10.4 GHz. The ratio of the highest to the lowest frequency across the two crossings, 10.492 / 9.640 = 1.0884, already exceeded 10.4 / 9.6 = 1.0833: retuning the trim alone meets both rows, but with under 0.2% to spare at each end (trial t1 below). A wider range against the fixed capacitance buys the margin.
 
 ## Trials
 
-Each trial set the sizes in the merged extracted netlist of 8ef8bf4 and in the schematics of a copy of the project together (build/x19/t1 to t5, scratch scripts build/x19/trial.sh and scale_tank.py), with `signoff sim` of the tuning bench at the corners below and of the pushing bench at ss_1v08_m40c. Fine unit: the coupling cap's side and the varactor's width (six fingers); range: the cap's side, the switch kept at 100 um; trim: its side. "High" is the lower of band 1 code 15 at ss_1v08_m40c (locked, wcs) and ff_1v32_m40c_wcs.
+Each trial set the sizes in the merged extracted netlist of 8ef8bf4 and in the schematics of a copy of the project together (build/x19/t1 to t5, scratch scripts build/x19/trial.sh and scale_tank.py), with `signoff sim` of the tuning bench at the corners below and of the pushing bench at ss_1v08_m40c. Fine unit: the coupling cap's side and the varactor's width (six fingers); range: the cap's side, the switch kept at 100 um; trim: its side.
 
 | Trial | Fine unit, um | Range cap, um | Trim, um | f_min ss_1v08_85c_bcs, GHz | f_max ff_1v32_m40c_wcs, GHz | f_max ss_1v08_m40c, GHz | range_overlap ss_1v08_85c, steps | pushing ss_1v08_m40c, MHz/V |
 |---|---|---|---|---|---|---|---|---|
@@ -19,7 +19,7 @@ Each trial set the sizes in the merged extracted netlist of 8ef8bf4 and in the s
 | t4 | 10.43, 13.02 | 14.85 | 12.92 | 9.5437 | 10.452 | 10.472 | 1.106 | 243.1 |
 | t5 | 10.3, 12.72 | 14.65 | 13.03 | 9.568 | 10.437 | 10.457 | 1.169 | 232.7 |
 
-The trim alone (t1) meets both crossings with 0.07% under 9.6 GHz and 0.17% over 10.4 GHz: a larger trim lowers the high end more than the low end (0.24% against 0.16% for each 0.1 um), so it narrows the range. Larger range caps (t2) lower band 0 and cost range_overlap at ss_1v08_85c about 0.5 steps for 0.25 um. Larger fine units widen both bands and give the overlap back, but raise the pushing at ss_1v08_m40c, where the amplitude follows the supply at about 1.1 V/V and the varactors turn it into frequency (doc/notes, "dco_core: band 0 code 0 above 9.6 GHz with fast transistors at 85 C"): 3% larger units give 236.5 MHz/V, 4.5% give 243.1 MHz/V, against at most 250. t3 balances the two coverage margins at about 0.4% with 0.2 steps of overlap and 5% of the pushing row to spare, and is the drawn fix.
+The trim alone (t1) meets both crossings with 0.07% under 9.6 GHz and 0.17% over 10.4 GHz: a larger trim lowers the high end more than the low end (0.24% against 0.16% for each 0.1 um), so it narrows the range. Larger range caps (t2) lower band 0 and cost range_overlap at ss_1v08_85c about 0.5 steps for 0.25 um. Larger fine units widen both bands and give the overlap back, but raise the pushing at ss_1v08_m40c, where the amplitude follows the supply at about 1.1 V/V and the varactors turn it into frequency (doc/notes, "dco_core: band 0 code 0 above 9.6 GHz with fast transistors at 85 C"): units 3% larger than those of 8ef8bf4 give 236.5 MHz/V and 4.5% larger give 243.1 MHz/V, against at most 250. t3 balances the two coverage margins at about 0.4% with 0.2 steps of overlap and 5% of the pushing row to spare, and is the drawn fix.
 
 ## Fix
 
