@@ -5,17 +5,29 @@ import pathlib
 import re
 import subprocess
 import sys
+import tomllib
 
 from project_config import ROOT, bench, configuration, project_settings, toml_table
 
 OUT = pathlib.Path("build/crossings")
 BENCHES = ["digitizer", "varactor", "cml", "ctrl", "startup", "amplitude_loop"]
+# ss at -40 C and 1.32 V has no row in any configuration; the other three are corners of
+# signoff/dco_crossings.toml, taken from there so that both use one definition
+SHARED = ["ff_1v08_85c", "ss_1v08_85c_bcs", "ff_1v32_m40c_wcs"]
+
+
+def shared_corners():
+    path = ROOT / "signoff" / "dco_crossings.toml"
+    corners = {corner["name"]: corner for corner in tomllib.loads(path.read_text()).get("corner", [])}
+    missing = [name for name in SHARED if name not in corners]
+    if missing:
+        raise SystemExit(f"{path}: no corner {', '.join(missing)}")
+    return [corners[name] for name in SHARED]
+
+
 CORNERS = [
     {"name": "ss_1v32_m40c", "process": "ss", "vdd": 1.32, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
-    {"name": "ff_1v08_85c", "process": "ff", "vdd": 1.08, "temp": 85, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
-    {"name": "ss_1v08_85c_bcs", "process": "ss", "vdd": 1.08, "temp": 85, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
-    {"name": "ff_1v32_m40c_wcs", "process": "ff", "vdd": 1.32, "temp": -40, "res": "wcs", "cap": "wcs",
-     "hbt": "wcs"},
+    *shared_corners(),
 ]
 # ngspice's meas adds "at=" or "from= to=" after the value
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
