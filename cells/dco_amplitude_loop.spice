@@ -24,7 +24,7 @@ xrtop vdd vrep vss rppd w=0.5u l=15u ; 8k on two units, puts the replica gate ne
 xpref vx vx vrep vrep sg13_lv_pmos w=128u l=0.13u ng=32 ; deep weak inversion, so the set point moves 2 to 4 mv over 1.14 to 1.26 v and rises at cold, where the supply limits the swing
 xnsink vx nb vss vss sg13_lv_nmos w=2u l=0.5u ng=2 ; two units for the diode and the divider
 xrd2 vrep vmid vss rppd w=0.5u l=14.08u ; with xrd3, 0.51 of vsg is the set point
-xrd3 vmid vdet vss rppd w=0.5u l=6.32u ; shorted by amp_low: 0.82 of the set point, about 10% less amplitude with the followers' own drop
+xrd3 vmid vdet vss rppd w=0.5u l=6.32u ; shorted by amp_low: 0.82 of the set point, with the followers' own drop 12.4% less amplitude at tt on the extracted core (amplitude_loop)
 xrd4 vdet vx vss rppd w=0.5u l=19.6u ; rest of the divider
 xmlow vmid amp_low vdet vss sg13_lv_nmos w=8u l=0.13u ng=4 ; about 150 ohm against the 3.3k it shorts, where vdet leaves it gate drive
 xmlowp vmid amp_low_b vdet vmid sg13_lv_pmos w=32u l=0.13u ng=16 ; with xmlow a transmission gate: at ss and -40 c vdet sits too near vdd for the nmos alone

@@ -286,17 +286,22 @@ The core is drawn as one layout (``layout/dco_core.py``), checked by the kit's D
      - Pushing 381 MHz/V with ff transistors at 85 C, bcs.
      - high
      - Folded-cascode amplifier, a steadier set point, a quicker reference start (doc/notes, "dco_amplitude_loop: pushing 381 MHz/V with fast transistors at 85 C").
-     - signoff/dco_crossings.toml: 149.3 MHz/V, extracted.
+     - signoff/dco_crossings.toml, signoff run of fc2da4c: 107.0 MHz/V, extracted.
    * - D9
      - Band 0 code 0 9.6005 GHz, ff, 85 C, 1.08 V.
      - high
      - Fine units 4%, range caps 5% larger, trim retuned (doc/notes, "dco_core: band 0 code 0 above 9.6 GHz with fast transistors at 85 C").
-     - dco_crossings.toml: 9.538 GHz, extracted.
+     - dco_crossings.toml, signoff run of 145964b: 9.538 GHz, extracted; 9.459 GHz since D10.
    * - D10
      - Band 0 code 0 9.640 GHz, ss, MIM bcs.
      - high
      - Fine units 3%, range caps 5% larger, trim retuned (doc/notes, "dco_core: band 0 code 0 above 9.6 GHz with slow transistors and the MIM at bcs").
-     - dco_crossings.toml: 9.561 GHz, extracted.
+     - dco_crossings.toml, signoff run of fc2da4c: 9.561 GHz, extracted.
+   * - D11
+     - README's results, amplitude slopes and settling were those of the run before the folded-cascode loop.
+     - low
+     - Taken from the signoff run of fc2da4c, each figure with its run.
+     - README, the second paragraph and Results.
    * - R21
      - CI passes 30 minutes once the extracted core, core_lag, the model bench and three more faults are in (about 17,700 CPU s, estimate).
      - high

@@ -2,7 +2,7 @@
 
 pistontank is a 10 GHz digitally controlled LC oscillator for an X-band FMCW radar chip on IHP SG13G2. The core is a tailless complementary cross-coupled pair whose PMOS sources are fed through two switched top transistors, each gated by a one-inverter digitizer from the opposite tank phase, so that one top is always on in triode. A 15-unit thermometer varactor bank and a one-bit range bank tune the tank, a CML buffer and divide-by-2 deliver divp and divn at half the tank frequency, and a small SystemVerilog controller on the 100 MHz reference registers the tuning word, decodes it to thermometer code and holds the bank still for three edges after enable rises. Everything runs from one 1.2 V rail (1.08 to 1.32 V).
 
-The NMOS pair is cross-coupled at DC, so the tank's common mode is its VGS. The PMOS pair's gates are coupled from the opposite tank node through cap_cmim and biased from `bias`, which dco_amplitude_loop drives from a peak detector referred to the common mode. A folded-cascode amplifier, with a DC gain of 40 to 120 where `bias` runs at the locked corners (30 to 45 with fast transistors at 85 C), compares the detector with a set point that moves 2.3 to 3.9 mV over 1.14 to 1.26 V. In the pushing bench of the run below (state b0_c00, read from 21.8 to 24 ns) the differential peak moves 0.04 V per volt of supply at ff_1v32_m40c, 0.20 V/V at tt_1v20_27c and 0.28 V/V with fast transistors at 85 C (ff_1v20_85c), but 0.69 V/V at ss_1v08_85c and 0.99 V/V at ss_1v08_m40c, where the supply limits the swing. The replica detector is a double of one peak detector, and the detector gates are held on their bias while the core precharges. At tt and ff the amplitude_loop bench of the same run reads settling within 2% in 15.9 to 18.5 ns after each step of the set point. Each digitizer is an inverter whose two gates are coupled from its tank node and biased from constant-current replicas, and a 60 fF cap_cmim from each tank node to the opposite digitizer's output cancels the real part of the digitizers' Miller current. At enable, dco_startup holds tn low, precharges the gates and `bias`, keeps both tops off, releases the kick when a level detector sees `bias` near vss, and holds the gates on a low impedance for about 2 ns after the release. amp_low, a static input tied low in use, lowers the loop's set point so that the amplitude falls by about 10%.
+The NMOS pair is cross-coupled at DC, so the tank's common mode is its VGS. The PMOS pair's gates are coupled from the opposite tank node through cap_cmim and biased from `bias`, which dco_amplitude_loop drives from a peak detector referred to the common mode. A folded-cascode amplifier, with a DC gain of 40 to 120 where `bias` runs at the locked corners (30 to 45 with fast transistors at 85 C), compares the detector with a set point that moves 2.3 to 3.9 mV over 1.14 to 1.26 V (DC runs of the cell alone, doc/notes, "dco_amplitude_loop: pushing 381 MHz/V with fast transistors at 85 C"). In the pushing bench of the run below (state b0_c00, read from 21.8 to 24 ns) the differential peak moves 0.04 V per volt of supply at ff_1v32_m40c, 0.20 V/V at tt_1v20_27c and 0.28 V/V with fast transistors at 85 C (ff_1v20_85c), but 0.69 V/V at ss_1v08_85c and 0.99 V/V at ss_1v08_m40c, where the supply limits the swing. The replica detector is a double of one peak detector, and the detector gates are held on their bias while the core precharges. The amplitude_loop bench of the same run reads the envelope within 2% of the step of its new level 17.1 ns after the step down of the set point and 18.5 ns after the step up at tt_1v20_27c, and 15.9 and 16.6 ns at ff_1v32_m40c; at both ss corners it gives no settling time (see Results). Each digitizer is an inverter whose two gates are coupled from its tank node and biased from constant-current replicas, and a 60 fF cap_cmim from each tank node to the opposite digitizer's output cancels the real part of the digitizers' Miller current. At enable, dco_startup holds tn low, precharges the gates and `bias`, keeps both tops off, releases the kick when a level detector sees `bias` near vss, and holds the gates on a low impedance for about 2 ns after the release. amp_low, a static input tied low in use, lowers the loop's set point, and the amplitude falls by 12.4% at tt_1v20_27c and 13.0% at ff_1v32_m40c (amplitude_loop, same run).
 
 ```
  clk, rst_n, band, fine[3:0]            enable (pin)      amp_low (tied low)
@@ -29,7 +29,7 @@ The NMOS pair is cross-coupled at DC, so the tank's common mode is its VGS. The 
 
 ## Results
 
-Every figure outside the parentheses is from the drawn core, extracted and merged (see Layout), in the `signoff run` of signoff/dco.toml of commit fc2da4c on this machine (build/signoff/dco, 2026-12-26), printed by `python3 benches/results_table.py --signoff build/signoff/dco --beside build/corners_schematic,build/mismatch_schematic`. The figure in parentheses is the core's schematic at the same commit, from `make corners VIEW=schematic` with the benches that have rows and the ten mismatch samples of tuning with `--schematic` (build/corners_schematic, build/mismatch_schematic). The mismatch rows are the worst of the ten fixed-seed samples at typical. "no value" means that the bench's measurement refused the run; its reason stands below and in `signoff/pending`.
+Every figure outside the parentheses is from the drawn core, extracted and merged (see Layout), in the `signoff run` of signoff/dco.toml of commit fc2da4c on this machine (build/signoff/dco, 2026-12-26), printed by `python3 benches/results_table.py --signoff build/signoff/dco --beside build/corners_schematic,build/mismatch_schematic`. CI's run of cc3b4a9 on a clean clone, whose circuits, benches and rows are those of fc2da4c, gave the same figures (see CPU time). The figure in parentheses is the core's schematic at the same commit, from `make corners VIEW=schematic` with the benches that have rows and the ten mismatch samples of tuning with `--schematic` (build/corners_schematic, build/mismatch_schematic). The mismatch rows are the worst of the ten fixed-seed samples at typical. "no value" means that the bench's measurement refused the run; its reason stands below and in `signoff/pending`.
 
 | Row | Limit | tt_1v20_27c | ss_1v08_85c | ss_1v08_m40c | ff_1v32_m40c | Status |
 |---|---|---|---|---|---|---|
@@ -73,9 +73,9 @@ signoff/dco_crossings.toml holds three locked rows at crossings that the locked 
 
 One row has no figure at two corners on the extracted core, and it stands in `signoff/pending` with its attempts: amplitude_loop at ss_1v08_85c and ss_1v08_m40c.
 - At ss_1v08_85c the supply limits the amplitude near the loop's set point, and the envelope still moves 0.90 mV in the 2 ns before the first step (doc/notes, "dco_amplitude_loop: detector and reference still settling 20 ns after enable", three attempts).
-- At ss_1v08_m40c the loop regulates only a little below the supply's limit, where the amplitude hardly follows `bias`. The 10% step down of the set point moves the envelope only 2.55%, under the 3% that the measurement needs to find a step (doc/notes, "dco_core: on the extracted core the envelope still creeps 28 ns after enable at ss_1v08_m40c", four attempts).
+- At ss_1v08_m40c the loop regulates only a little below the supply's limit, where the amplitude hardly follows `bias`. amp_low's step down of the set point, which takes the amplitude 12.4% down at tt_1v20_27c, moves the envelope there only 2.55%, under the 3% that the measurement needs to find a step (doc/notes, "dco_core: on the extracted core the envelope still creeps 28 ns after enable at ss_1v08_m40c", four attempts).
 
-Every other locked row is met at every corner on the extracted core. The loop holds 0.67 to 0.83 V (amplitude row, worst state), which is lowest at ss_1v08_85c, where the supply limits it. The loop's settling after each step of its set point is 17.1 and 18.5 ns at tt and 15.9 and 16.6 ns at ff (amplitude_loop, same run).
+Every other locked row is met at every corner on the extracted core. The loop holds 0.67 to 0.83 V (amplitude row, worst state), which is lowest at ss_1v08_85c, where the supply limits it.
 
 The amplitude row is the differential peak at the buffer's input pins, tp and tn. The buffer's gates see about 0.57 of it at tt and 0.61 at ss_1v08_85c through their 38 fF coupling caps (states bench with the gates probed, first drawing, build/exp/gates).
 
@@ -187,20 +187,18 @@ The project needs these tools, which come with the machine and are not installed
 
 ## CPU time
 
-`bash .ci/run` ran once on a clean clone of commit 4ce6cfc, with an empty HOME and a copy of shared beside it, on this machine's 8 cores (2026-12-26). It took 1,806 s and exited 0: the 164 tests, logic build, lint, bank check, the drawing with its rule script (12 of 12) and the extraction passed; signoff/dco.toml ended SIGNOFF OPEN (spec 14 of 21, every failing item in `signoff/pending`; faults 1 of 1), and signoff/dco_core.toml and signoff/dco_crossings.toml SIGNOFF PASS. Its results table equals the extracted figures of the one above, figure for figure. The table gives the wall time of each run in that CI run, from the times of its run folders (run.log.cmd to run.log), with the three configurations side by side on the 8 cores, so each run shared its core. Every run simulates the merged extracted core. The transient benches solve with KLU (`.options klu`), which took the states run at tt from 139 to 93 s with equal figures to the last digit (build/sim, first drawing, each run beside other runs, so the saving is approximate); the noise bench keeps the default solver, because KLU breaks .noise. Every bench integrates with the trapezoidal method (doc/notes, "measure: the time step reads the frequency low, and trapezoidal integration at 2 ps reads it as gear does at 1 ps").
+`bash .ci/run` ran once on a clean clone of commit cc3b4a9, with an empty HOME and a copy of shared beside it, on this machine's 8 cores (2026-12-26). It took 2,458 s and exited 0: the 164 tests, logic build, lint, bank check, the drawing with its rule script (12 of 12) and the extraction passed; signoff/dco.toml ended SIGNOFF OPEN (spec 14 of 21, every failing item in `signoff/pending`; faults 1 of 1), and signoff/dco_core.toml and signoff/dco_crossings.toml SIGNOFF PASS. Its results table and the six tuning runs of dco_crossings.toml equal the extracted figures above, figure for figure. The table gives the wall time of each run in that CI run, from the times of its run folders (run.log.cmd to run.log). The three configurations run side by side, each with `-j 8`, so while they overlapped up to 24 runs shared the 8 cores, and a run's wall time is longer than its own CPU time; the runs of dco_crossings.toml, which overlapped the others throughout, show it most. Every run simulates the merged extracted core. The transient benches solve with KLU (`.options klu`), which took the states run at tt from 139 to 93 s with equal figures to the last digit (build/sim, first drawing, each run beside other runs, so the saving is approximate); the noise bench keeps the default solver, because KLU breaks .noise. Every bench integrates with the trapezoidal method (doc/notes, "measure: the time step reads the frequency low, and trapezoidal integration at 2 ps reads it as gear does at 1 ps").
 
 | Bench | Simulated ns | Step | tt s | ss 85 C s | ss -40 C s | ff s |
 |---|---|---|---|---|---|---|
-| tuning | 93 | 2 ps | 319 (samples 279 to 323) | 300 | 311 | 340 |
-| states | 41 | 2 ps | 146 | 125 | 141 | 139 |
-| pushing | 3 x 33 | 2 ps | 596 | 603 | 624 | 607 |
-| startup | 70 | 2 ps | 210 | 219 | 232 | 262 |
-| amplitude_loop | 78 | 2 ps | 254 | 252 | 260 | 276 |
-| noise | 31 | 2 ps | 166 | | | |
-| system | 80 | 2 ps | 703 | 603 | 646 | 751 |
-| core_lag (dco_core.toml) | 30 | 2 ps | 250 | 233 | 223 | 251 |
-| dco_crossings.toml, ff at 85 C | | 2 ps | pushing 596 at 1.20 V; tuning 544 at 1.20 V, 578 at 1.08 V | | | |
+| tuning | 93 | 2 ps | 382 (samples 371 to 406) | 374 | 395 | 375 |
+| states | 41 | 2 ps | 167 | 154 | 148 | 166 |
+| pushing | 3 x 33 | 2 ps | 946 | 949 | 935 | 962 |
+| startup | 70 | 2 ps | 287 | 247 | 247 | 284 |
+| amplitude_loop | 78 | 2 ps | 333 | 296 | 295 | 345 |
+| noise | 31 | 2 ps | 217 | | | |
+| system | 80 | 2 ps | 1,078 | 954 | 1,005 | 1,152 |
+| core_lag (dco_core.toml) | 30 | 2 ps | 375 | 333 | 357 | 372 |
+| dco_crossings.toml | | 2 ps | pushing 940 (ff_1v20_85c); tuning 903 (ff_1v20_85c), 914 (ff_1v08_85c), 902 and 933 (ss, bcs, 85 and -40 C), 871 and 933 (ff, wcs, 85 and -40 C) | | | |
 
-The runs of signoff/dco.toml add up to about 12,100 s of wall time in that run, those of dco_core.toml about 960 s and those of dco_crossings.toml about 1,720 s; dco.toml's spec took 1,601 s and its planted fault 158 s. The model bench will add about four runs of the tuning bench's length and a few short block runs. On 2 cores the present run would take about 2 hours, an estimate from the 8 cores kept busy for most of the 1,806 s.
-
-signoff/dco_crossings.toml has since gained the tuning bench at four more corners, with the passives against the transistors. In the `make signoff` of commit fc2da4c on this machine (2026-12-26), with the three configurations side by side and, during its last 10 minutes or so, the design runs of the crossings beside them, its spec took 1,010 s, dco.toml's spec 2,392 s and its planted fault 204 s.
+The runs of signoff/dco.toml add up to about 16,600 s of wall time in that run, those of dco_core.toml about 1,440 s and those of dco_crossings.toml about 6,400 s; dco.toml's spec took 2,214 s and its planted fault 189 s, dco_core.toml's spec 381 s and dco_crossings.toml's 946 s. The whole of `.ci/run` used 17,263 s of user CPU time (bash's `time`), so on 2 cores it would take about 2.4 hours, an estimate that assumes both cores kept busy. The model bench will add about four runs of the tuning bench's length and a few short block runs.
